@@ -1,0 +1,168 @@
+Wescal start-up calibration and comparator offset before and after trim, one mismatch sample
+.include ../spice/clock_buffer.spice
+.include ../spice/comparator.spice
+.include ../spice/controller_cosim.spice
+
+.param vdiff = 0 force = 0 c5 = 1 c4 = 0 c3 = 0 c2 = 0 c1 = 0 c0 = 0
+.param release = 0.2u
+
+* SUPPLY, CLOCK AND RESET
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vclock clock_source 0 pulse(0 {vdd} 15n 0.2n 0.2n 31.05n 62.5n)
+rclock clock_source clk 500
+vreset reset_source 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
+rreset reset_source rst_n 500
+
+* INPUTS
+* Both inputs sit at vtop behind the DAC's capacitance, as the top switches hold them
+* during calibration. vdiff is zero while the controller searches.
+vpositive positive_source 0 {vref/2+vdiff/2}
+vnegative negative_source 0 {vref/2-vdiff/2}
+rpositive positive_source inp 500
+rnegative negative_source inn 500
+xload_p inp vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
+xload_n inn vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
+
+* COMPARATOR, CLOCK AND CONTROLLER
+xclock clk enable_applied clkc clki vdd vss clock_buffer
+xcomparator inp inn clkc trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss comparator
+xcontroller clki rst_n comp sample track enable strong
++ dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
++ trim5 trim4 trim3 trim2 trim1 trim0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 data_valid cal_done vdd vss controller_cosim
+
+* TRIM OVERRIDE
+* Bench logic only. With force high the trim code comes from c5..c0 and the comparator
+* clock runs freely, so that the offset can be searched at any code.
+vforce force_source 0 {force*vdd}
+vcode5 code5 0 {c5*vdd}
+vcode4 code4 0 {c4*vdd}
+vcode3 code3 0 {c3*vdd}
+vcode2 code2 0 {c2*vdd}
+vcode1 code1 0 {c1*vdd}
+vcode0 code0 0 {c0*vdd}
+.model sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p)
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
+.model gate_and d_and(rise_delay=20p fall_delay=20p input_load=1f)
+.model gate_or d_or(rise_delay=20p fall_delay=20p input_load=1f)
+.model gate_not d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
+asense [force_source enable trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
++ [d_force d_enable d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
+anot d_force d_keep gate_not
+aenable [d_enable d_force] d_enable_applied gate_or
+akeep5 [d_trim5 d_keep] d_kept5 gate_and
+akeep4 [d_trim4 d_keep] d_kept4 gate_and
+akeep3 [d_trim3 d_keep] d_kept3 gate_and
+akeep2 [d_trim2 d_keep] d_kept2 gate_and
+akeep1 [d_trim1 d_keep] d_kept1 gate_and
+akeep0 [d_trim0 d_keep] d_kept0 gate_and
+aforce5 [d_code5 d_force] d_forced5 gate_and
+aforce4 [d_code4 d_force] d_forced4 gate_and
+aforce3 [d_code3 d_force] d_forced3 gate_and
+aforce2 [d_code2 d_force] d_forced2 gate_and
+aforce1 [d_code1 d_force] d_forced1 gate_and
+aforce0 [d_code0 d_force] d_forced0 gate_and
+aapply5 [d_kept5 d_forced5] d_applied5 gate_or
+aapply4 [d_kept4 d_forced4] d_applied4 gate_or
+aapply3 [d_kept3 d_forced3] d_applied3 gate_or
+aapply2 [d_kept2 d_forced2] d_applied2 gate_or
+aapply1 [d_kept1 d_forced1] d_applied1 gate_or
+aapply0 [d_kept0 d_forced0] d_applied0 gate_or
+adrive [d_enable_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 d_applied0]
++ [enable_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0] drive
+
+.save v(vdd) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+.control
+* CONTROLLER'S CALIBRATION
+tran 0.1n 3.2u uic
+let supply = v(vdd)
+let last = length(supply) - 1
+let half = supply[last]/2
+set half = "$&half"
+let done = v(cal_done)
+if done[last] < $half
+  echo "calibration did not finish"
+  quit 1
+end
+let found = 0
+let weight = 32
+foreach bit trim5 trim4 trim3 trim2 trim1 trim0
+  let level = v($bit)
+  let found = found + weight*(level[last] gt half)
+  let weight = weight/2
+end
+set found = "$&found"
+
+* OFFSET SEARCHES
+* The offset is the differential input at which the decision flips. Codes 32, 0 and 63
+* come first, then the controller's own code. Each step runs three clocks from rest and
+* reads the third decision. Results are kept in shell variables, because every run
+* starts a new plot and leaves the earlier vectors behind.
+alterparam force = 1
+set position = 0
+foreach code 32 0 63 $found
+  let bit5 = floor($code/32) - 2*floor($code/64)
+  let bit4 = floor($code/16) - 2*floor($code/32)
+  let bit3 = floor($code/8) - 2*floor($code/16)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  alterparam c5 = $&bit5
+  alterparam c4 = $&bit4
+  alterparam c3 = $&bit3
+  alterparam c2 = $&bit2
+  alterparam c1 = $&bit1
+  alterparam c0 = $&bit0
+  set low = -0.06
+  set high = 0.06
+  repeat 13
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam vdiff = $middle
+    reset
+    tran 0.1n 200n
+    let decision = v(comp)
+    let final = length(decision) - 1
+    if decision[final] > $half
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  let flip = 1000*($low + $high)/2
+  let next = $position + 1
+  set position = "$&next"
+  if $position = 1
+    set flip_before = "$&flip"
+  end
+  if $position = 2
+    set flip_code0 = "$&flip"
+  end
+  if $position = 3
+    set flip_code63 = "$&flip"
+  end
+  if $position = 4
+    set flip_after = "$&flip"
+  end
+end
+
+* FIGURES
+* A higher code leans the comparator positive, so the flip voltage falls as the code rises,
+* and the untrimmed offset lies inside the range while code 0 flips above zero and code 63 below.
+let offset_before = 0 - ($flip_before)
+let offset_after = 0 - ($flip_after)
+let flip_code0 = 0 + ($flip_code0)
+let flip_code63 = 0 + ($flip_code63)
+let margin = flip_code0
+if -flip_code63 < margin
+  let margin = -flip_code63
+end
+echo "trim_code = $found"
+echo "offset_before_mv = $&offset_before"
+echo "offset_after_mv = $&offset_after"
+echo "flip_code0_mv = $&flip_code0"
+echo "flip_code63_mv = $&flip_code63"
+echo "range_margin_mv = $&margin"
+.endc

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed by reading only, before any circuit existed. Each finding below
+came with a failing case, and the plan was changed before design work started. A second
+reading of the plan found two more cases (C1 and C2). The last column names the bench or
+run that covers each finding now, or the later part that will carry it. Benches named
+here run in CI at every corner unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Case
+     - Failing case in the first plan
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A 3 um² pfet_01v8_lvt input pair has 8.9 mV of offset sigma, so 20 samples at two
+       corners all fit inside the 20 mV trim reach only about half the time.
+     - serious
+     - Input pair of at least 16 um² per device, built from repeated instances, and a
+       latch whose offset referred through the preamp is at most 2.5 mV.
+     - calibration bench, 20 samples at ss_hot and ff_cold. The 300-sample run of the
+       comparator alone has not been run yet.
+   * - R2
+     - A resistor-referenced tail current rises with temperature, so the trim step grows
+       1.35 to 1.42 times from ss_cold to ss_hot against 1.24 allowed.
+     - serious
+     - Bias current falls with temperature and ignores the supply. The pair runs in
+       moderate inversion. Bias start-up is a row of its own.
+     - trim bench (step, both reaches, 2C_unit/C_out, tail current) and the converter
+       bench's startup_us.
+   * - R3
+     - The trim unit must be 0.5 to 0.8 fF, below the smallest MIM capacitor, and MIM
+       corners would spread the step 1.39 times. The small vpp capacitor does not
+       extract in Magic.
+     - serious
+     - Trim unit is a MOS gate capacitor switched by its source and drain level, and
+       C_out is built mostly from the same device.
+     - trim bench at every carry and 62 to 63. DRC and LVS come with the drawn comparator.
+   * - R4
+     - With gamma near 1, reset kT/C and latch noise counted, the noise estimate was 190
+       to 268 uV against 250 uV.
+     - serious
+     - C_out sized from noise at about 150 fF, target 170 uV.
+     - noise and noise_schematic at ss_hot, each term printed.
+   * - R5
+     - Sixty free-running flip-flops and a comparator fired 16 times a frame put the total
+       near 91 uW against 80 uW.
+     - serious
+     - Registers behind clock gates, comparator clock only in calibration and bit cycles,
+       estimated loads on every net of the synthesised controller.
+     - power bench at tt with the controller's share apart, and the converter bench's
+       comparator clocks per frame. The flow's report_power comes with the flow.
+   * - R6
+     - vtop from a 120 kohm divider settles in about 2 us, so the first calibration
+       decisions see the pair in triode and the trim code can be 16 steps off.
+     - serious
+     - Strong top_bias path while reset is low and during calibration, eight settling
+       clocks, a minimum reset of 2 us.
+     - converter bench from a supply ramp with no operating point and reset released 2 us
+       later, at every corner.
+   * - R7
+     - A transmission gate sized for 100 ohm at tt reaches about 400 ohm at ss_cold, which
+       limits the tracking SNDR of a near-Nyquist sine to about 56 dB.
+     - serious
+     - Gates sized for an on-resistance swing under 30 ohm at ss_cold. The model takes a
+       sampling-error term from a block run.
+     - sampler bench (on-resistance over 0 to 1.2 V, run at ss_cold). The sndr bench's
+       sampler run comes with the model.
+   * - R8
+     - The CI plan summed to about 230 CPU minutes with faults, too long on two cores.
+     - serious
+     - Model agreement moves into the converter bench, a short sndr bench, faults aimed
+       only at short benches.
+     - CI timed on eight cores, with CPU minutes per bench read from the run logs.
+       Model agreement comes with the model.
+   * - R9
+     - Grounded dummies on both sides put every threshold half an LSB high.
+     - minor
+     - N-side dummy on vref during conversion, ideal code floor(vd/LSB) + 512, bench
+       inputs at code centres.
+     - dac bench (codes 0, 511, 512, 1023) and the converter bench at every corner.
+   * - R10
+     - 2.5 uA of divider current through the reference's 500 ohm costs half an LSB of gain
+       at the ends.
+     - minor
+     - Weak top_bias path of at most 0.5 uA during conversion.
+     - converter bench, codes 0 and 1023.
+   * - R11
+     - Moving vtop to 0.45 V at ss_cold would not widen the cascode window and would turn
+       the top switch on at full scale.
+     - minor
+     - vtop stays at vref/2.
+     - trim bench prints pair, tail and cascode voltages at the latch's trip.
+   * - R12
+     - data_valid on a changed code drops a sample when two codes are equal.
+     - minor
+     - data_valid in every frame.
+     - converter bench (six strobes in six frames). Two equal codes come with the logic
+       bench.
+   * - R13
+     - Switch widths scaled with the bit weight fall below the 0.42 um kit minimum.
+     - minor
+     - Widths clamped at the kit minimum.
+     - converter bench runs with no model error.
+   * - R14
+     - The reach and settling arithmetic was off (31 steps, 8.3 tau).
+     - minor
+     - Numbers corrected.
+     - trim bench prints both reaches.
+   * - C1
+     - A full-scale 500 kHz input during calibration pushes up to 15 uA through each top
+       switch, so the comparator inputs differ by about 3 mV while they should be shorted.
+     - serious
+     - The top switches (sample) and the bottom plates (track) are driven apart. During
+       reset and calibration the bottom plates hold DAC code 512 and never see vin.
+     - converter bench, whose input is a full-scale 500 kHz sine through reset and
+       calibration, at every corner.
+   * - C2
+     - Reference sag while a large bit switches can pull a top plate below ground, where
+       the off top switch and its junction lose sampled charge.
+     - serious
+     - See the DAC notes in doc/failures.rst for the simulated case and its outcome.
+     - converter bench with both end codes (0 and 1023), and the dac bench.

@@ -1,0 +1,70 @@
+* Wescal analog top
+
+.include clock_buffer.spice
+.include top_bias.spice
+.include dac_switch.spice
+.include cdac.spice
+.include top_switch.spice
+.include comparator.spice
+
+.subckt wescal_inverter a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kit minimum, drives one dac_switch input
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the n width for equal edges
+.ends wescal_inverter
+
+.subckt wescal vinp vinn vref clk clki comp sample track enable strong
++ dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
++ trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* CLOCK AND REFERENCE
+xclock clk enable clkc clki vdd vss clock_buffer
+xtop_bias vref vtop strong vdd vss top_bias
+cvref vref vss 200f $ wire, reference bus along both switch rows
+
+* P SIDE
+xswitch_p9 bottom_p9 vinp vref track dacp9 vdd vss dac_switch k=512
+xswitch_p8 bottom_p8 vinp vref track dacp8 vdd vss dac_switch k=256
+xswitch_p7 bottom_p7 vinp vref track dacp7 vdd vss dac_switch k=128
+xswitch_p6 bottom_p6 vinp vref track dacp6 vdd vss dac_switch k=64
+xswitch_p5 bottom_p5 vinp vref track dacp5 vdd vss dac_switch k=32
+xswitch_p4 bottom_p4 vinp vref track dacp4 vdd vss dac_switch k=16
+xswitch_p3 bottom_p3 vinp vref track dacp3 vdd vss dac_switch k=8
+xswitch_p2 bottom_p2 vinp vref track dacp2 vdd vss dac_switch k=4
+xswitch_p1 bottom_p1 vinp vref track dacp1 vdd vss dac_switch k=2
+xswitch_p0 bottom_p0 vinp vref track dacp0 vdd vss dac_switch k=1
+xswitch_pd bottom_pd vinp vref track vss vdd vss dac_switch k=1
+xarray_p topp bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 bottom_p0 bottom_pd cdac
+xtop_p topp vtop sample vdd vss top_switch
+
+* N SIDE
+* The N bits are the P bits inverted, and the N dummy sits on vref, so the two
+* arrays hold (D - 512) LSB between them and the top plates keep vtop as common mode.
+xinvert9 dacp9 dacn9 vdd vss wescal_inverter
+xinvert8 dacp8 dacn8 vdd vss wescal_inverter
+xinvert7 dacp7 dacn7 vdd vss wescal_inverter
+xinvert6 dacp6 dacn6 vdd vss wescal_inverter
+xinvert5 dacp5 dacn5 vdd vss wescal_inverter
+xinvert4 dacp4 dacn4 vdd vss wescal_inverter
+xinvert3 dacp3 dacn3 vdd vss wescal_inverter
+xinvert2 dacp2 dacn2 vdd vss wescal_inverter
+xinvert1 dacp1 dacn1 vdd vss wescal_inverter
+xinvert0 dacp0 dacn0 vdd vss wescal_inverter
+xswitch_n9 bottom_n9 vinn vref track dacn9 vdd vss dac_switch k=512
+xswitch_n8 bottom_n8 vinn vref track dacn8 vdd vss dac_switch k=256
+xswitch_n7 bottom_n7 vinn vref track dacn7 vdd vss dac_switch k=128
+xswitch_n6 bottom_n6 vinn vref track dacn6 vdd vss dac_switch k=64
+xswitch_n5 bottom_n5 vinn vref track dacn5 vdd vss dac_switch k=32
+xswitch_n4 bottom_n4 vinn vref track dacn4 vdd vss dac_switch k=16
+xswitch_n3 bottom_n3 vinn vref track dacn3 vdd vss dac_switch k=8
+xswitch_n2 bottom_n2 vinn vref track dacn2 vdd vss dac_switch k=4
+xswitch_n1 bottom_n1 vinn vref track dacn1 vdd vss dac_switch k=2
+xswitch_n0 bottom_n0 vinn vref track dacn0 vdd vss dac_switch k=1
+xswitch_nd bottom_nd vinn vref track vdd vdd vss dac_switch k=1
+xarray_n topn bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 bottom_n0 bottom_nd cdac
+xtop_n topn vtop sample vdd vss top_switch
+
+* COMPARATOR
+* inp is the N top plate, so comp is high when the input lies above the trial code.
+xcomparator topn topp clkc trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss comparator
+
+.ends wescal

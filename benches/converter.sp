@@ -7,7 +7,7 @@ Wescal converter from power-up: calibration, then six conversions across full sc
 .param lsb = {2*vref/1024}
 .param code0 = 0 code1 = 205 code2 = 410 code3 = 614 code4 = 819 code5 = 1023
 .param ramp = 1u release = 3.05u
-.param step1 = 5.65u step2 = 6.65u step3 = 7.65u step4 = 8.65u step5 = 9.65u edge = 10n
+.param step1 = 6.15u step2 = 7.15u step3 = 8.15u step4 = 9.15u step5 = 10.15u edge = 10n
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -69,7 +69,7 @@ cdata0 data0 0 10f
 cvalid data_valid 0 10f
 cdone cal_done 0 10f
 
-.tran 0.2n 11.8u uic
+.tran 0.2n 11.8u 0 2n uic
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(data_valid) v(track) v(xdut.clkc) v(xdut.xcomparator.vbp)
 + v(positive_source) v(negative_source) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4)
 + v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -1,0 +1,108 @@
+Wescal comparator noise: .noise held mid-integration, window from a transient
+.include ../spice/comparator.spice
+.include ../spice/clock_buffer.spice
+.options sparse
+
+* KLU gives wrong .noise results, so the deck selects the sparse solver.
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* HELD PREAMP
+* The clock pin sits high, so the tail conducts, and noiseless 10 kohm loads to 0.17 V hold
+* the outputs near 0.3 V, about half the latch trip. The loads also set an output pole from
+* which the measurement takes C_out. The 500 ohm input resistors are noiseless too, because
+* the DAC capacitance, not a resistor, drives the comparator.
+vclock_held clock_held_source 0 {vdd}
+rclock_held clock_held_source clock_held 500
+venable enable_source 0 {vdd}
+renable enable_source enable 500
+xclock_held clock_held enable clkc_held clki_held vdd vss clock_buffer
+cclki_held clki_held vss 20f $ wire: controller clock pins
+vpositive_held positive_held_source 0 {vref/2}
+vnoise positive_held_source positive_held_bias dc 0 ac 1
+vnegative_held negative_held_source 0 {vref/2}
+rpositive_held positive_held_bias held_inp 500 noisy=0
+rnegative_held negative_held_source held_inn 500 noisy=0
+vhigh high_source 0 {vdd}
+rhigh high_source trim_high 500
+vlow low_source 0 0
+rlow low_source trim_low 500
+xbias_held held_vbp vdd vss bias
+xpreamp_held held_inp held_inn held_outp held_outn clkc_held held_vbp vdd vss preamp
+xtrim_held held_outp held_outn trim_high trim_low trim_low trim_low trim_low trim_low vdd vss trim_array
+xlatch_held held_outp held_outn clkc_held held_latchp held_latchn vdd vss strongarm
+xsr_held held_latchn held_latchp held_comp vdd vss sr_latch
+chold_comp held_comp vss 30f $ wire: route to the controller bridge
+vhold hold 0 0.17
+rhold_p held_outp hold 10k noisy=0
+rhold_n held_outn hold 10k noisy=0
+
+* CLOCKED COMPARATOR
+* The same blocks under a 16 MHz clock give the integration time and the preamp gain.
+vclock clock_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
+rclock clock_source clk 500
+xclock clk enable clkc clki vdd vss clock_buffer
+cclki clki vss 20f $ wire: controller clock pins
+vpositive positive_source 0 {vref/2}
+vnegative negative_source 0 {vref/2}
+rpositive positive_source inp 500
+rnegative negative_source inn 500
+xcomparator inp inn clkc trim_high trim_low trim_low trim_low trim_low trim_low comp vdd vss comparator
+ccomp comp vss 30f $ wire: route to the controller bridge
+
+.control
+set num_threads=1
+option noinit
+
+* BOOKKEEPING
+let t_int = 0
+let gain = 0
+let t_int_ns = 0
+let difference = vector(2)
+let fire = vector(2)
+let signs = vector(2)
+let signs[0] = 1
+let signs[1] = -1
+
+* INTEGRATION TIME AND GAIN
+* Two runs at +1 mV and -1 mV. The preamp gain is the change of the output difference at
+* the latch trip over 2 mV, and t_int runs from the second clkc edge to the trip.
+save v(clkc) v(vdd) v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.latchp) v(xcomparator.latchn)
+let index = 0
+repeat 2
+  let positive_level = 0.6 + signs[index]*0.5m
+  let negative_level = 0.6 - signs[index]*0.5m
+  alter vpositive dc = $&positive_level
+  alter vnegative dc = $&negative_level
+  tran 0.05n 100n
+  let half_supply = v(vdd)[0]/2
+  meas tran clock_edge when v(clkc)=$&half_supply rise=2
+  if index = 0
+    meas tran trip when v(xcomparator.latchn)=$&half_supply fall=1 from=$&clock_edge
+  else
+    meas tran trip when v(xcomparator.latchp)=$&half_supply fall=1 from=$&clock_edge
+  end
+  meas tran output_p find v(xcomparator.outp) at=$&trip
+  meas tran output_n find v(xcomparator.outn) at=$&trip
+  let difference[index] = output_p - output_n
+  let fire[index] = trip - clock_edge
+  let index = index + 1
+end
+let t_int = mean(fire)
+let gain = (difference[0] - difference[1])/2m
+let t_int_ns = t_int*1e9
+echo "t_int_ns = $&t_int_ns"
+echo "preamp_gain = $&gain"
+
+* NOISE AT THE HELD POINT
+save all
+op
+let hold_common_mode = (v(held_outp) + v(held_outn))/2
+echo "held_output_v = $&hold_common_mode"
+noise v(held_outp,held_outn) vnoise dec 20 1k 10g
+setplot previous
+wrdata noise_spectrum.data inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,13 @@
+.include bias.spice
+.include preamp.spice
+.include trim_array.spice
+.include strongarm.spice
+.include sr_latch.spice
+
+.subckt comparator inp inn clkc t5 t4 t3 t2 t1 t0 comp vdd vss
+Xbias vbp vdd vss bias
+Xpreamp inp inn outp outn clkc vbp vdd vss preamp
+Xtrim outp outn t5 t4 t3 t2 t1 t0 vdd vss trim_array
+Xlatch outp outn clkc latchp latchn vdd vss strongarm
+Xsr latchn latchp comp vdd vss sr_latch
+.ends comparator

@@ -69,6 +69,7 @@ cdata0 data0 0 10f
 cvalid data_valid 0 10f
 cdone cal_done 0 10f
 
+.options klu
 .tran 0.2n 11.8u 0 2n uic
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(data_valid) v(track) v(xdut.clkc) v(xdut.xcomparator.vbp)
 + v(positive_source) v(negative_source) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4)

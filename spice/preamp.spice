@@ -44,12 +44,12 @@ XC1 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58
 XC2 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC4 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trims C_out to about 200 fF for a 0.72 mV step
+XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.85 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by 0.8 %
 XC6 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF
 XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trims C_out to about 200 fF for a 0.72 mV step
+XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.85 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by 0.8 %
 C1 outp vss 5f $ wire
 C2 outn vss 5f $ wire
 

@@ -97,9 +97,11 @@ set found = "$&found"
 
 * OFFSET SEARCHES
 * The offset is the differential input at which the decision flips. Codes 32, 0 and 63
-* come first, then the controller's own code. Each step runs three clocks from rest and
-* reads the third decision. Results are kept in shell variables, because every run
-* starts a new plot and leaves the earlier vectors behind.
+* come first, then the controller's own code. Each step is one evaluation from rest,
+* read before the clock falls. Codes 0 and 63 only bound the range, so they take fewer
+* halvings (0.23 mV) than codes 32 and the found code (0.06 mV). Results are kept in
+* shell variables, because every run starts a new plot and leaves the earlier vectors
+* behind.
 alterparam force = 1
 set position = 0
 foreach code 32 0 63 $found
@@ -117,12 +119,19 @@ foreach code 32 0 63 $found
   alterparam c0 = $&bit0
   set low = -0.06
   set high = 0.06
-  repeat 13
+  set halvings = 11
+  if $code = 0
+    set halvings = 9
+  end
+  if $code = 63
+    set halvings = 9
+  end
+  repeat $halvings
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam vdiff = $middle
     reset
-    tran 0.1n 200n
+    tran 0.1n 44n
     let decision = v(comp)
     let final = length(decision) - 1
     if decision[final] > $half

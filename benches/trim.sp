@@ -175,24 +175,13 @@ let step_7_8_mv = (offsets[5] - offsets[6])*1e3
 let step_15_16_mv = (offsets[7] - offsets[8])*1e3
 let step_31_32_mv = (offsets[9] - offsets[10])*1e3
 let step_62_63_mv = (offsets[11] - offsets[12])*1e3
-let step_mv = step_0_1_mv
-if step_1_2_mv > step_mv
-  let step_mv = step_1_2_mv
-end
-if step_3_4_mv > step_mv
-  let step_mv = step_3_4_mv
-end
-if step_7_8_mv > step_mv
-  let step_mv = step_7_8_mv
-end
-if step_15_16_mv > step_mv
-  let step_mv = step_15_16_mv
-end
-if step_31_32_mv > step_mv
-  let step_mv = step_31_32_mv
-end
-if step_62_63_mv > step_mv
-  let step_mv = step_62_63_mv
+* A step against the code's direction counts by its size, so a trim that turns back
+* on itself fails the step row too.
+let step_mv = abs(step_0_1_mv)
+foreach carry step_1_2_mv step_3_4_mv step_7_8_mv step_15_16_mv step_31_32_mv step_62_63_mv
+  if abs($carry) > step_mv
+    let step_mv = abs($carry)
+  end
 end
 
 * OPERATING POINT AT THE TRIP

@@ -123,5 +123,23 @@ here run in CI at every corner unless the row says otherwise.
      - Reference sag while a large bit switches can pull a top plate below ground, where
        the off top switch and its junction lose sampled charge.
      - serious
-     - See the DAC notes in doc/failures.rst for the simulated case and its outcome.
-     - converter bench with both end codes (0 and 1023), and the dac bench.
+     - The case held for the first DAC: with vinp = 0 and vinn = 1.2 V the N top plate
+       fell to -0.54 V at tt and about 0.9 LSB leaked in through the top switch. The vss
+       switch now closes about 1 ns after the vref switches and is current-limited, which
+       keeps the plate at -0.24 V (tt) to -0.27 V (ff_cold) and the leaked charge near
+       0.002 LSB. This is still below the -0.2 V that the case asks for, so it stays on
+       the open list. A reservoir on vref was not tried.
+     - converter bench with both end codes (0 and 1023). The sag runs were scratch decks
+       at tt, ss_hot and ff_cold, outside CI.
+   * - C3
+     - A plain transmission gate of nfet_01v8_lvt and pfet_01v8 has a dead zone near
+       vin = 0.93 V at ss_cold, where both devices are nearly off (2.5 kohm at 512 units),
+       so R7's 30 ohm swing cannot be met at any width.
+     - serious
+     - The sampling nfet's gate is bootstrapped (37.8 ohm worst, 4.3 ohm swing at ss_cold).
+       A nfet_01v8_lvt is placed beside the pfet to vref, whose n-well sits on vref, so a
+       sagging reference still switches. No gate-source or gate-drain voltage exceeds
+       vdd, but the bootstrapped gate reaches about 2.9 V against the substrate at
+       ff_cold while its channel is on. This change to the plan has not yet had a review
+       of its own.
+     - sampler bench at ss_cold, converter bench at every corner.

@@ -30,3 +30,53 @@ Controller
   holds ``sim_args`` or ``lib_args``, ngspice lowers the case of the whole line, quoted
   path included, and the library does not load under a folder with capitals. The model
   line holds no array parameter.
+
+Comparator
+----------
+
+- **Input pair in triode.** With the pair's wells on the tail node, only 40 mV was left
+  across the pair above the cascodes, and the preamp gain was 3.8. The wells now sit on
+  vdd, which lifts the tail node by body effect, and the gain is about 8.
+- **Tail kick on vbp.** The tail drain swings about 0.6 V every clock, and its channel
+  charge pulled vbp down by 57 mV, so the tail ran at about twice its current. A smaller
+  tail unit and MOS decoupling on vbp cut the kick to about 10 mV.
+- **Bias start-up stuck.** Pulling vbp to vss held the diode device in triode, and a
+  start-up inverter that sensed the mirror let go while the loop was still in weak
+  inversion. The start-up path now senses the resistor's current.
+- **Bias start-up took 2 us.** The vbp decoupling was tied to vdd, so vbp rode up with the
+  supply and the loop's 1 to 2 uA needed about 2 us to pull 3.4 pF down. In the whole
+  converter the preamp then integrated ten times too slowly, the latch never fired during
+  calibration, the SR latch kept a stale decision, and the trim search ended on code 15
+  with every conversion 5 LSB low. The decoupling is now a MIM capacitor to vss, which the
+  diode charges from below with a large current, and the bias settles in 0.24 to 0.56 us.
+- **Decision memory of about 0.5 mV.** The NAND latch loaded the StrongARM by an amount
+  that depended on the stored state. Kit inverters in front of a NOR latch removed it.
+- **Carry 31 to 32 was only 0.45 mV.** One kit inverter driving 32 trim units lagged the
+  output ramp. The trim drivers are now scaled with their group.
+- **Trim span 19.6 mV at ss_cold.** The step is I_D/g_m times a capacitance ratio, and
+  both are lowest cold at 1.62 V. The bias's reference device runs at a quarter of its
+  former current density, which steepens the current's fall with temperature, and C_out
+  was cut by 1.5 %. The span is now 20.3 mV at ss_cold, with steps of 0.66 to 0.79 mV.
+
+DAC and clock
+-------------
+
+- **Dead zone of the plain sampling gate at ss_cold.** Near vin = 0.93 V both the lvt
+  nfet and the pfet, whose body sits at vdd, are nearly off, and the 512-unit gate
+  measured 2513 ohm. The nfet's gate is now bootstrapped (37.8 ohm worst, 4.3 ohm swing).
+- **vref switch starved at ss_cold.** When vref sags, the pfet's source-gate voltage
+  collapses, and a bit took 36.5 ns to settle. The pfet's n-well now sits on vref and a
+  nfet_01v8_lvt is placed beside it.
+- **Top plate driven below ground.** A fast vss switch, closing while vref was still
+  sagging through its 500 ohm, pulled the floating N top plate to -0.54 V at tt, and
+  about 0.9 LSB of charge leaked in through the off top switch. The vss switch now closes
+  about 1 ns after the vref switches and is current-limited (-0.24 V, 0.002 LSB). This
+  costs settling time, so ss_cold now settles a bit transition in 26.7 ns of about 27.
+- **A vss switch gated on the reference level oscillated.** The switch closed, vref
+  sagged, the switch opened and vref recovered, over and over. It was dropped.
+- **No bootstrap charge in the first frame.** A DAC bench that started in track never
+  charged the bootstrap capacitors. The benches now start in the reset state (sample
+  and strong high, track low, code 512), as the controller does.
+- **vtop low during calibration.** Body effect on the strong path's pfet pulled vtop 42 mV
+  low. Its n-well is on vref and it is twice as wide, which leaves 20 mV, most of it the
+  reference's own drop across its 500 ohm.

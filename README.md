@@ -1,0 +1,88 @@
+# Wescal
+
+Wescal is a 10-bit, 1 MS/s fully differential successive-approximation ADC macro in
+SKY130 for one column of an image sensor's read-out. It runs from a single 1.62 to
+1.98 V supply at -20 to 85 C, takes a 16 MHz bit clock and a 1.2 V reference, and
+converts 2.4 Vpp differential around a 0.6 V common mode (1 LSB = 2.34 mV). Every reset
+release starts a calibration that nulls the comparator's offset with a 6-bit capacitive
+trim array before conversions begin.
+
+The converter is hand-written transistor-level SPICE for ngspice 45. The controller is
+synthesisable SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, and
+synthesised to sky130_fd_sc_hd for the power run.
+
+## Block diagram
+
+```
+            vref (500 ohm)                     vtop = vref/2 from top_bias
+              |                                   |
+ vinp ->[dac_switch x11]->[cdac 8.19 pF]--topp--[top_switch]--+
+ vinn ->[dac_switch x11]->[cdac 8.19 pF]--topn--[top_switch]--+
+                                            |   |
+             +------------------------------+---+--------------------------+
+             | comparator: bias, preamp -> trim_array -> strongarm -> sr_latch |--> comp
+             +----------------------------------^---------------------------+
+ clk (500 ohm) -> clock_buffer --clkc (gated)---+
+                        | clki
+                        v
+       rst_n -> wescal_controller <-- comp
+                  | sample, track, enable, strong, dacp[9:0], trim[5:0]  (to the analog blocks)
+                  | data[9:0], data_valid, cal_done                      (to the sensor)
+```
+
+The input is sampled on the bottom plates of two binary-weighted MIM arrays, and the
+arrays are then switched between vref and ground one bit per clock. The comparator's
+first stage is a dynamic integrating preamplifier with a cascoded PMOS input pair. The
+trim array loads its outputs with MOS gate capacitors, and a StrongARM latch and an SR
+latch follow. The top switches (sample) and the bottom-plate input switches (track) are
+driven apart, so the bottom plates hold DAC code 512 and never see the input during
+reset and calibration.
+
+| Block | File |
+|---|---|
+| Analog top | spice/wescal.spice |
+| Clock buffer, DAC switch, DAC array, top switch, top-plate bias | spice/clock_buffer.spice, spice/dac_switch.spice, spice/cdac.spice, spice/top_switch.spice, spice/top_bias.spice |
+| Comparator (bias, preamp, trim array, StrongARM, SR latch) | spice/comparator.spice and its five leaf files |
+| Controller | rtl/wescal_controller.sv |
+| d_cosim wrapper and bridges | rtl/wescal_cosim.sv, spice/controller_cosim.spice |
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Set-up
+
+The project needs ngspice 45, Verilator, Yosys with read_slang, Python 3 with numpy and
+pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and
+sky130_fd_sc_hd), and `signoff`, the sign-off command that runs every bench over the
+corners and holds each figure to the specification's limits. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the open list in signoff/pending, which CI prints.
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the controller and runs the converter at the typical corner, printing the six codes beside their ideal codes |
+| `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample |
+
+`make` alone builds the d_cosim library (build/rtl/wescal_cosim.so) and the synthesised
+controller netlist (build/rtl/wescal_controller.spice).
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/, fed from `{vdd}`, `{vref}` and `{vcm}`,
+with every signal and clock through 500 ohm. Python measurement code is in measure/ and
+its tests are in tests/.
+
+| Bench | Rows | Method |
+|---|---|---|
+| converter | conversion_typical, conversion, calibration_time, bias_startup | supplies ramp from 0 V, reset released 2 us later with a full-scale 500 kHz sine on the input, calibration, then six conversions at code centres from code 0 to 1023 |
+| calibration | offset_in_range, residual_offset | per mismatch sample, offsets at trim codes 32, 0 and 63, the controller's calibration, then the offset at the code it found |
+| trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry |
+| recovery | recovery | 1.2 mV decisions right after 100 mV of the other sign, inputs loaded by the DAC |
+| noise, noise_schematic | noise, noise_schematic | .noise held mid-integration, weighted by the integration window, plus reset kT/C and latch terms (an estimate) |
+| power | power | one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
+| kickback | kickback (stretch) | differential top-plate disturbance per decision |
+| dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance |
+
+doc/design_review.rst keeps the review findings and the runs that cover them, and
+doc/failures.rst keeps the design failures met so far.

@@ -76,7 +76,7 @@ adrive [d_enable_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 
 
 .control
 * CONTROLLER'S CALIBRATION
-tran 0.1n 3.2u uic
+tran 0.1n 3.2u 0 1n uic
 let supply = v(vdd)
 let last = length(supply) - 1
 let half = supply[last]/2
@@ -98,8 +98,7 @@ set found = "$&found"
 * OFFSET SEARCHES
 * The offset is the differential input at which the decision flips. Codes 32, 0 and 63
 * come first, then the controller's own code. Each step is one evaluation from rest,
-* read before the clock falls. Codes 0 and 63 only bound the range, so they take fewer
-* halvings (0.23 mV) than codes 32 and the found code (0.06 mV). Results are kept in
+* read before the clock falls, and eleven halvings leave 0.06 mV. Results are kept in
 * shell variables, because every run starts a new plot and leaves the earlier vectors
 * behind.
 alterparam force = 1
@@ -119,14 +118,7 @@ foreach code 32 0 63 $found
   alterparam c0 = $&bit0
   set low = -0.06
   set high = 0.06
-  set halvings = 11
-  if $code = 0
-    set halvings = 9
-  end
-  if $code = 63
-    set halvings = 9
-  end
-  repeat $halvings
+  repeat 11
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam vdiff = $middle

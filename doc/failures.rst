@@ -80,3 +80,17 @@ DAC and clock
 - **vtop low during calibration.** Body effect on the strong path's pfet pulled vtop 42 mV
   low. Its n-well is on vref and it is twice as wide, which leaves 20 mV, most of it the
   reference's own drop across its 500 ohm.
+
+Calibration
+-----------
+
+- **One mismatch sample misses the residual offset.** In sample 9 at ss_hot the
+  controller's search stopped on code 38, while single evaluations from rest place the
+  null near code 40 or 41, which leaves -1.96 mV. Across all 40 samples the residual
+  leans about 0.4 mV negative, so the continuously clocked comparator during calibration
+  and the comparator evaluated once from rest do not share exactly one offset. The
+  nominal comparator shows no decision memory at 0.5 mV after 6 mV of the other sign at
+  ss_hot, so the cause is still open, and the row is listed as unmet.
+- **The calibration bench took 3.4 CPU minutes a sample.** Its transient had no maximum
+  step, and each offset search ran three clocks. With a 1 ns maximum step and one
+  evaluation per search step a sample takes 45 to 67 s.

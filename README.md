@@ -48,7 +48,29 @@ reset and calibration.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below are from the `signoff run signoff/wescal.toml` inside one run of
+`.ci/run` on a fresh clone at commit d490b14, copied from its spec/table.md. Every figure
+is from the schematic (transistors with estimated wire loads). No block is drawn yet, so
+no figure is extracted, and the real-number model does not exist yet. The noise figures
+are estimates from .noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Conversion at tt, worst code error of six | at most 2 LSB | 0 LSB | tt | schematic | met |
+| Conversion at every corner | at most 2 LSB | 1 LSB | ss_hot | schematic | met |
+| Calibration time | at most 48 clocks | 41 clocks | every corner | schematic with logic | met |
+| Bias start-up | at most 1 us | 0.56 us | ss_hot | schematic | met |
+| Recovery, 1.2 mV after 100 mV | at most 20 ns | 10.7 ns | ss_hot | schematic | met |
+| Untrimmed offset inside the trim range | at least 0 mV | 12.3 mV | ss_hot sample 6 | schematic | met |
+| Residual offset after calibration | within 1.5 mV | -1.96 mV | ss_hot sample 9 | schematic | missed, open |
+| Trim reach from code 32 | at least 20 mV | 20.27 mV | ss_cold | schematic | met |
+| Trim step | at most 0.8 mV | 0.786 mV | tt | schematic | met |
+| Comparator noise (estimate) | at most 250 uV | 133 uV | ss_hot | schematic | met |
+| Power at 1 MS/s | at most 80 uW | 77.4 uW (controller 16.0) | tt | schematic with synthesised logic | met |
+| Kickback (stretch) | at most 0.25 LSB | 4e-5 LSB | ff_cold | schematic | met |
+| SNDR, model agreement, logic bench, reset test, flow | | | | | not built, open |
+
+The open items, with their reasons, are listed in signoff/pending.
 
 ## Set-up
 

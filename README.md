@@ -49,7 +49,8 @@ reset and calibration.
 ## Results
 
 The figures below are from the `signoff run signoff/wescal.toml` inside one run of
-`.ci/run` on a fresh clone at commit d490b14, copied from its spec/table.md. Every figure
+`.ci/run` on a fresh clone at commit d490b14, copied from its spec/table.md. A second
+run at commit 69c62c2 gave the same figures. Every figure
 is from the schematic (transistors with estimated wire loads). No block is drawn yet, so
 no figure is extracted, and the real-number model does not exist yet. The noise figures
 are estimates from .noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.

@@ -76,7 +76,9 @@ adrive [d_enable_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 
 
 .control
 * CONTROLLER'S CALIBRATION
-tran 0.1n 3.2u 0 1n uic
+* The run starts from the operating point, because the chip's reset is held at least
+* 2 us after the supplies settle, long after the bias has started.
+tran 0.1n 3.2u 0 1n
 let supply = v(vdd)
 let last = length(supply) - 1
 let half = supply[last]/2

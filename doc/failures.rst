@@ -90,7 +90,16 @@ Calibration
   leans about 0.4 mV negative, so the continuously clocked comparator during calibration
   and the comparator evaluated once from rest do not share exactly one offset. The
   nominal comparator shows no decision memory at 0.5 mV after 6 mV of the other sign at
-  ss_hot, so the cause is still open, and the row is listed as unmet.
+  ss_hot, so the cause is still open, and the row is listed as unmet. A probe of sample 9
+  shows the preamp outputs 5.1 mV apart in favour of a low decision at trim code 40 on
+  every one of the five votes, yet the latch decided high each time. It decided low at
+  code 38, where they were 10.7 mV apart. So in this sample the latch's own offset, seen
+  at the preamp outputs, is near 9 mV while the comparator is clocked continuously. That
+  is more than a single evaluation from rest shows, and it is where the search goes next.
+- **The calibration bench started from zero.** Its calibration began 0.6 us after a
+  start with every node at 0 V, while the chip's reset lasts at least 2 us after the
+  supplies settle. It now starts from the operating point. Sample 9 at ss_hot was
+  unchanged by this.
 - **The calibration bench took 3.4 CPU minutes a sample.** Its transient had no maximum
   step, and each offset search ran three clocks. With a 1 ns maximum step and one
   evaluation per search step a sample takes 45 to 67 s.

@@ -49,8 +49,7 @@ reset and calibration.
 ## Results
 
 The figures below are from the `signoff run signoff/wescal.toml` inside one run of
-`.ci/run` on a fresh clone at commit d490b14, copied from its spec/table.md. A second
-run at commit 69c62c2 gave the same figures. Every figure
+`.ci/run` on a fresh clone at commit 6f3dc04, copied from its spec/table.md. Every figure
 is from the schematic (transistors with estimated wire loads). No block is drawn yet, so
 no figure is extracted, and the real-number model does not exist yet. The noise figures
 are estimates from .noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.
@@ -67,7 +66,7 @@ are estimates from .noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.
 | Trim reach from code 32 | at least 20 mV | 20.27 mV | ss_cold | schematic | met |
 | Trim step | at most 0.8 mV | 0.786 mV | tt | schematic | met |
 | Comparator noise (estimate) | at most 250 uV | 133 uV | ss_hot | schematic | met |
-| Power at 1 MS/s | at most 80 uW | 77.4 uW (controller 16.0) | tt | schematic with synthesised logic | met |
+| Power at 1 MS/s | at most 80 uW | 79.0 uW | tt | schematic with synthesised logic | met |
 | Kickback (stretch) | at most 0.25 LSB | 4e-5 LSB | ff_cold | schematic | met |
 | SNDR, model agreement, logic bench, reset test, flow | | | | | not built, open |
 

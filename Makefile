@@ -1,8 +1,17 @@
-.PHONY: all demo test clean
+.PHONY: all demo test clean layout
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
+
+# COMPARATOR LAYOUT
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/comparator.py $@
 
 demo: all
 	signoff sim signoff/wescal.toml converter --corner tt

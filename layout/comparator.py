@@ -24,7 +24,7 @@ ENDCAP = 0.13
 BAR_OFFSET = 0.25     # gate bar above the diffusion
 BAR = 0.33
 
-# ROUTING
+# TRACKS AND TRUNKS
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.26
 TRUNK_WIDTH = 0.4
@@ -198,16 +198,34 @@ def mim(drawing, x0, y0, size):
 # into horizontal met2 tracks. Nets that leave a channel climb on vertical met3 trunks.
 
 class Channel:
-    def __init__(self, tracks):
-        self.tracks = [entry if isinstance(entry, list) else [entry] for entry in tracks]
-        self.terminals = []
+    def __init__(self, terminals, trunks, mirrors, extra=()):
+        self.terminals = terminals
         self.bottom = None
+        spans = {}
+        for terminal in terminals:
+            spans.setdefault(terminal.net, []).append(terminal.x)
+        for net in extra:
+            spans.setdefault(net, [])
+        for net, xs in spans.items():
+            if net in trunks:
+                xs.append(trunks[net])
+        self.ranges = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in spans.items()}
+        self.tracks = []
+        placed = set()
+        for net in spans:
+            if net in placed:
+                continue
+            entry = [net]
+            partner = mirrors.get(net)
+            if partner in spans and partner not in placed:
+                first, second = sorted((self.ranges[net], self.ranges[partner]))
+                if second[0] - first[1] >= 0.5:
+                    entry.append(partner)
+            placed.update(entry)
+            self.tracks.append(entry)
 
     def height(self):
         return len(self.tracks) * TRACK_PITCH + 0.6
-
-    def nets(self):
-        return [net for entry in self.tracks for net in entry]
 
     def track_y(self, net):
         for index, entry in enumerate(self.tracks):
@@ -221,36 +239,27 @@ def route(drawing, channels, trunks, extents):
     a trunk beyond its channels (to reach a capacitor plate)."""
     spans = {}
     for channel in channels:
-        ranges = {}
         for terminal in channel.terminals:
             y = channel.track_y(terminal.net)
             drawing.box("met1", terminal.x - 0.115, terminal.y, terminal.x + 0.115, y)
             drawing.via1(terminal.x, y)
-            ranges.setdefault(terminal.net, []).append(terminal.x)
-        for net in channel.nets():
-            if net not in ranges and net not in trunks:
-                raise ValueError(f"track {net} is empty")
-            xs = list(ranges.get(net, []))
+        for net, (left, right) in channel.ranges.items():
             y = channel.track_y(net)
+            drawing.box("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
             if net in trunks:
-                xs.append(trunks[net])
                 drawing.via2(trunks[net], y)
                 spans.setdefault(net, []).append(y)
-            ranges[net] = (min(xs) - 0.2, max(xs) + 0.2)
-            drawing.box("met2", ranges[net][0], y - TRACK_WIDTH / 2, ranges[net][1], y + TRACK_WIDTH / 2)
-        for entry in channel.tracks:
-            pieces = sorted(ranges[net] for net in entry)
-            for (_, first_right), (second_left, _) in zip(pieces, pieces[1:]):
-                if second_left - first_right < 0.5:
-                    raise ValueError(f"shared track {entry} overlaps")
     for net, ys in spans.items():
         low, high = min(ys), max(ys)
         if net in extents:
             low, high = min(low, extents[net][0]), max(high, extents[net][1])
-        if len(ys) < 2 and net not in extents:
-            continue
+        spans[net] = (low - 0.2, high + 0.2)
+    for net, (low, high) in spans.items():
+        for other, (other_low, other_high) in spans.items():
+            if other != net and abs(trunks[net] - trunks[other]) < 0.8 and low < other_high and other_low < high:
+                raise ValueError(f"trunks {net} and {other} collide")
         x = trunks[net]
-        drawing.box("met3", x - TRUNK_WIDTH / 2, low - 0.2, x + TRUNK_WIDTH / 2, high + 0.2)
+        drawing.box("met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
     return spans
 
 
@@ -267,11 +276,9 @@ def spec_width(spec):
 
 
 class Row:
-    def __init__(self, kind, items, bottom=None, top=None):
+    def __init__(self, kind, items):
         self.kind = kind
         self.items = items          # (x, spec) pairs
-        self.bottom = bottom
-        self.top = top
         self.boxes = []
 
     def height(self):
@@ -280,9 +287,10 @@ class Row:
     def draw(self, drawing, y0):
         terminals = []
         height = self.height()
+        self.boxes = []
         for x, spec in self.items:
             if "tap" in spec:
-                found, box = tap(drawing, x, y0, self.kind, min(height, 2.0), spec["tap"])
+                found, box = tap(drawing, x, y0, self.kind, min(max(height, 0.42), 2.0), spec["tap"])
             else:
                 found, box = fet(drawing, x, y0, self.kind, spec["width"], spec["length"],
                                  spec["columns"], spec["gates"], spec["lvt"])
@@ -291,10 +299,10 @@ class Row:
         if self.kind == "p":
             drawing.box("nwell", min(b[0] for b in self.boxes) - 0.25, y0 - 0.25,
                         max(b[2] for b in self.boxes) + 0.25, y0 + max(height, 0.5) + 0.25)
-        for terminal in terminals:
-            channel = self.top if terminal.up else self.bottom
-            channel.terminals.append(terminal)
-        return y0 + height + BAR_OFFSET + BAR
+        return terminals
+
+    def top(self, y0):
+        return y0 + self.height() + BAR_OFFSET + BAR
 
 
 def sequence(x0, specs, gap=1.0):
@@ -307,15 +315,245 @@ def sequence(x0, specs, gap=1.0):
     return items, x - gap
 
 
-def stack(drawing, rows, y0):
-    """Stack rows and their channels upwards from y0; returns the top."""
+def stack(drawing, rows, y0, trunks, mirrors, extra):
+    """Stack rows with a channel below (sources and drains) and above (gates) each."""
+    channels = []
     y = y0
-    for row in rows:
-        if row.bottom is not None and row.bottom.bottom is None:
-            row.bottom.bottom = snap(y)
-            y += row.bottom.height()
-        y = row.draw(drawing, snap(y + 0.6)) + 0.4
-        if row.top is not None and row.top.bottom is None:
-            row.top.bottom = snap(y)
-            y += row.top.height()
-    return y
+    for index, row in enumerate(rows):
+        scratch = Drawing("scratch")
+        terminals = row.draw(scratch, 0.0)
+        down = [t for t in terminals if not t.up]
+        up = [t for t in terminals if t.up]
+        below = Channel(down, trunks, mirrors, extra.get((index, "below"), ()))
+        below.bottom = snap(y)
+        y += below.height()
+        y0_row = snap(y + 0.6)
+        found = row.draw(drawing, y0_row)
+        below.terminals = [t for t in found if not t.up]
+        above = Channel(up, trunks, mirrors, extra.get((index, "above"), ()))
+        above.terminals = [t for t in found if t.up]
+        y = row.top(y0_row) + 0.4
+        above.bottom = snap(y)
+        y += above.height()
+        channels += [below, above]
+    return channels, y
+
+
+# SYMMETRY
+# The left half carries outp and its own nets, the right half their partners. Right-half
+# devices are drawn once and mirrored, so that both outputs see the same parasitics.
+
+PAIRS = [("outp", "outn"), ("dp", "dn"), ("sp_s", "sn_s"), ("latchn", "latchp"),
+         ("set", "reset"), ("qb", "qi"), ("mid2", "mid1"), ("comp", "qdummy"), ("inp", "inn")]
+PAIRS += [(f"sp{bit}", f"sn{bit}") for bit in range(6)]
+MIRRORS = dict(PAIRS + [(right, left) for left, right in PAIRS])
+
+
+def mirrored(spec):
+    if "tap" in spec:
+        return spec
+    columns = [MIRRORS.get(net, net) for net in reversed(spec["columns"])]
+    fingers = len(columns) - 1
+    gates = spec["gates"]
+    if isinstance(gates, str):
+        gates = MIRRORS.get(gates, gates)
+    else:
+        gates = [(fingers - 1 - last, fingers - 1 - first, MIRRORS.get(net, net)) for first, last, net in gates]
+    return dict(spec, columns=columns, gates=gates)
+
+
+def with_taps(specs, supply, reach=13.0, gap=1.0):
+    """Insert taps so that no diffusion lies further than reach from one (latch-up rule)."""
+    result = []
+    run = 0.0
+    for spec in specs:
+        width = spec_width(spec) + gap
+        if run + width > reach:
+            result.append({"tap": supply})
+            run = 0.0
+        result.append(spec)
+        run += width
+    return result
+
+
+def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0):
+    """Centre devices about x = 0, right-half devices mirrored to the left, then the
+    unpaired devices and a tap at each end."""
+    supply = "vdd" if kind == "p" else "vss"
+    right = with_taps(right, supply)
+    width = sum(spec_width(spec) for spec in centre) + gap * (len(centre) - 1)
+    items, edge = sequence(-snap(width / 2), centre, gap) if centre else ([], -0.5)
+    halves, edge = sequence(edge + gap, right, gap) if right else ([], edge)
+    items += halves
+    items += [(snap(-x - spec_width(spec)), mirrored(spec)) for x, spec in halves]
+    extra, right_edge = sequence(edge + gap, list(right_extra) + [{"tap": supply}], gap)
+    items += extra
+    left = list(left_extra) + [{"tap": supply}]
+    x = -edge - gap
+    for spec in left:
+        x -= spec_width(spec)
+        items.append((snap(x), spec))
+        x -= gap
+    return Row(kind, items)
+
+
+def plain(kind, specs, gap=1.0):
+    supply = "vdd" if kind == "p" else "vss"
+    specs = [{"tap": supply}] + with_taps(specs, supply) + [{"tap": supply}]
+    width = sum(spec_width(spec) for spec in specs) + gap * (len(specs) - 1)
+    items, _ = sequence(-snap(width / 2), specs, gap)
+    return Row(kind, items)
+
+
+def fingers(total, count):
+    return snap(total / count)
+
+
+# COMPARATOR
+
+def bias_rows():
+    m1 = fet_spec(8.0, 1.0, ["vss", "ny"] * 4 + ["vss"], "nx", lvt=True)   # each 64 um device as 8 fingers
+    m2 = fet_spec(4.0, 1.0, ["vbp", "nx"], "ny")
+    m6 = fet_spec(4.0, 0.5, ["nstart", "vss"], "nx", lvt=True)
+    m7 = fet_spec(1.0, 0.5, ["vdd", "ny"], "nstart")
+    m3 = fet_spec(2.0, 1.0, ["vdd", "vbp"], "vbp")
+    m4 = fet_spec(2.0, 1.0, ["ny", "vdd"], "vbp")
+    m5 = fet_spec(0.42, 4.0, ["vdd", "nstart"], "ny")
+    return [plain("n", [m1, m1, m2, m6, m7, m1, m1]), plain("p", [m3, m4, m5])]
+
+
+def driver_rows():
+    nfets, pfets = [], []
+    for bit, size in zip(range(5, -1, -1), (8, 4, 2, 1, 1, 1)):
+        count = 2 if size > 1 else 1
+        nfets.append(fet_spec(0.65, 0.15, ["vss", f"bitb{bit}"], f"t{bit}"))
+        pfets.append(fet_spec(1.0, 0.15, ["vdd", f"bitb{bit}"], f"t{bit}"))
+        for output, gate in ((f"sn{bit}", f"bitb{bit}"), (f"sp{bit}", f"sn{bit}")):
+            nets = ["vss", output, "vss"] if count == 2 else ["vss", output]
+            nfets.append(fet_spec(fingers(0.65 * size, count), 0.15, nets, gate))
+            nets = ["vdd", output, "vdd"] if count == 2 else ["vdd", output]
+            pfets.append(fet_spec(fingers(size, count), 0.15, nets, gate))
+    return [plain("n", nfets), plain("p", pfets)]
+
+
+def preamp_rows():
+    tail_units = fet_spec(4.0, 1.0, ["vdd", "tailsrc"] * 4 + ["vdd"], "vbp")   # 16 units of 2 um as 8 fingers
+    switch = fet_spec(4.0, 0.15, ["tailsrc", "tail", "tailsrc"], "clkb")
+    inverter_p = fet_spec(1.0, 0.15, ["vdd", "clkb"], "clkc")
+    tail_row = symmetric("p", centre=[tail_units, switch, tail_units], right_extra=[inverter_p])
+
+    # common-centroid pair ABBA ABBA (A: inn to dp, B: inp to dn) with a dummy at each end
+    order = "ABBAABBA"
+    columns = ["tail", "tail"]
+    gates = [(0, 0, "tail")]
+    for unit, side in enumerate(order):
+        columns += ["dp" if side == "A" else "dn", "tail"]
+        gates.append((1 + 2 * unit, 2 + 2 * unit, "inn" if side == "A" else "inp"))
+    columns.append("tail")
+    gates.append((17, 17, "tail"))
+    pair = fet_spec(6.0, 0.35, columns, gates, lvt=True)
+    pair_row = symmetric("p", centre=[pair])
+
+    cascode = fet_spec(3.0, 0.15, ["dn", "outn", "dn"], "vss")
+    integration = fet_spec(2.0, 2.0, ["vdd"] * 5, "outn", lvt=True)
+    integration_fine = fet_spec(2.0, 0.85, ["vdd", "vdd"], "outn", lvt=True)
+    cascode_row = symmetric("p", right=[cascode, integration, integration_fine])
+
+    unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)
+    trim_large = symmetric("p", right=[unit(16, 5), unit(16, 5)])   # the 32-unit group in two halves
+    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0)])
+
+    reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
+    inverter_n = fet_spec(0.65, 0.15, ["vss", "clkb"], "clkc")
+    reset_row = symmetric("n", right=[reset], right_extra=[inverter_n])
+    return [tail_row, pair_row, cascode_row, trim_large, trim_small, reset_row]
+
+
+def latch_rows():
+    pair = fet_spec(1.0, 0.5, ["sp_s", "tail_s", "sn_s", "tail_s", "sp_s"],
+                    [(0, 0, "outp"), (1, 2, "outn"), (3, 3, "outp")], lvt=True)
+    cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
+    tail = fet_spec(1.0, 0.15, ["vss", "tail_s", "vss"], "clk_s")
+    clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
+    strongarm_n = symmetric("n", centre=[pair], right=[cross_n], right_extra=[tail], left_extra=clock_n)
+
+    cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
+    reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
+    reset_node = fet_spec(0.5, 0.15, ["sn_s", "vdd"], "clk_s")
+    clock_p = [fet_spec(1.0, 0.15, ["vdd", "clk_s", "vdd"], "clkb_s"), fet_spec(1.0, 0.15, ["vdd", "clkb_s"], "clkc")]
+    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node], right_extra=clock_p)
+
+    # SR latch: latchp resets through the right half, latchn sets through the left
+    sr_n = symmetric("n", right=[fet_spec(0.65, 0.15, ["reset", "vss"], "latchp"),
+                                 fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),
+                                 fet_spec(0.65, 0.15, ["qi", "vss"], "qb"),
+                                 fet_spec(1.0, 0.15, ["qdummy", "vss"], "qi")])
+    sr_p = symmetric("p", right=[fet_spec(1.0, 0.15, ["reset", "vdd"], "latchp"),
+                                 fet_spec(2.0, 0.15, ["mid1", "vdd"], "reset"),
+                                 fet_spec(2.0, 0.15, ["qi", "mid1"], "qb"),
+                                 fet_spec(2.0, 0.15, ["qdummy", "vdd"], "qi")])
+    return [strongarm_n, strongarm_p, sr_n, sr_p]
+
+
+TRUNKS = {
+    "outp": -29, "latchn": -36, "clk_s": -37, "clkb_s": -38,
+    "outn": 29, "latchp": 36, "clkc": 37, "clkb": 38, "vbp": 39, "vdd": 40, "vss": 41,
+    "tail": 0, "dp": -2, "dn": 2,
+    "nx": -10, "ny": -11, "nstart": -12,
+    "sp_s": -12, "sn_s": 12,
+    "set": -13, "reset": 13, "qb": -14, "qi": 14, "comp": -15, "qdummy": 15,
+}
+TRUNKS.update({f"sp{bit}": -30 - (5 - bit) for bit in range(6)})
+TRUNKS.update({f"sn{bit}": 30 + (5 - bit) for bit in range(6)})
+
+PORTS = ["inp", "inn", "clkc", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss"]
+
+
+def draw(path):
+    drawing = Drawing("comparator")
+
+    # DECOUPLING ON VBP
+    size = 20.0
+    for index in range(4):
+        mim(drawing, -42 + index * 21.2, 0.5, size)
+    drawing.box("met3", -42.5, 0.0, 42.1, 21.0)
+    drawing.box("met4", -41.8, 0.7, 41.4, 20.3)
+    drawing.box("met4", 38.6, 20.0, 39.4, 23.0)
+    drawing.via3(39.0, 22.7)
+
+    # THRESHOLD RESISTOR
+    terminals = []
+    for index, (x0, nets) in enumerate(((-54, ("nx", "nr1")), (-52, ("nr2", "nr1")), (-50, ("nr2", "vss")))):
+        found, _ = resistor(drawing, x0, 23.5 + 1.2 * index, 100.0, nets)
+        terminals += found
+    rows = bias_rows() + driver_rows() + preamp_rows() + latch_rows()
+
+    # local trunks of the trim drivers sit over their own devices
+    trunks = dict(TRUNKS)
+    drivers = rows[2].items
+    for bit in range(6):
+        x = next(x for x, spec in drivers if spec.get("gates") == f"t{bit}")
+        trunks[f"t{bit}"] = snap(x)
+        trunks[f"bitb{bit}"] = snap(x + 1.0)
+
+    resistor_channel = Channel(terminals, trunks, MIRRORS)
+    resistor_channel.bottom = 26.5
+    channels, top = stack(drawing, rows, 26.5 + resistor_channel.height(), trunks, MIRRORS, {})
+    channels.insert(0, resistor_channel)
+    spans = route(drawing, channels, trunks, {"vbp": (22.7, 22.7), "vss": (10.0, 10.0)})
+
+    # PORTS
+    for port in PORTS:
+        if port in spans:
+            drawing.label("met3", trunks[port], (spans[port][0] + spans[port][1]) / 2, port)
+            continue
+        channel = next(c for c in channels if port in c.ranges)
+        left, right = channel.ranges[port]
+        drawing.label("met2", (left + right) / 2, channel.track_y(port), port)
+    drawing.write(path)
+    return drawing
+
+
+if __name__ == "__main__":
+    import sys
+    draw(sys.argv[1])

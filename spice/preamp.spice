@@ -50,8 +50,6 @@ XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58
 XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.85 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by 0.8 %
-C1 outp vss 5f $ wire
-C2 outn vss 5f $ wire
 
 .ends preamp
 

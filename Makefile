@@ -1,4 +1,5 @@
 .PHONY: all demo test clean layout
+.DELETE_ON_ERROR:
 
 all: rtl layout
 

@@ -198,40 +198,65 @@ def mim(drawing, x0, y0, size):
 # into horizontal met2 tracks. Nets that leave a channel climb on vertical met3 trunks.
 
 class Channel:
-    def __init__(self, terminals, trunks, mirrors, extra=()):
+    """Horizontal met2 tracks between two rows. Every channel is bounded by a vss track
+    below and a vdd track above, so that no net couples into the next channel. The two
+    nets of a mirrored pair share a track where their spans allow. Where they overlap,
+    they are stacked about a common centre between supply tracks, so that each sees the
+    same neighbours. Unpaired nets sit between their own pair of supply tracks."""
+
+    def __init__(self, terminals, trunks, mirrors):
         self.terminals = terminals
         self.bottom = None
         spans = {}
         for terminal in terminals:
             spans.setdefault(terminal.net, []).append(terminal.x)
-        for net in extra:
-            spans.setdefault(net, [])
+        for supply in ("vss", "vdd"):
+            spans.setdefault(supply, [])
         for net, xs in spans.items():
-            if net in trunks:
-                xs.append(trunks[net])
+            xs += places(trunks, net)
         self.ranges = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in spans.items()}
-        self.tracks = []
-        placed = set()
+
+        shared, stacked, central, loose = [], [], [], []
+        placed = {"vss", "vdd"}
         for net in spans:
             if net in placed:
                 continue
-            entry = [net]
             partner = mirrors.get(net)
-            if partner in spans and partner not in placed:
+            if partner in spans:
                 first, second = sorted((self.ranges[net], self.ranges[partner]))
                 if second[0] - first[1] >= 0.5:
-                    entry.append(partner)
-            placed.update(entry)
-            self.tracks.append(entry)
+                    shared.append([net, partner])
+                else:
+                    stacked.append((net, partner))
+                placed.update((net, partner))
+            else:
+                left, right = self.ranges[net]
+                (central if abs(left + right) < 0.6 else loose).append([net])
+                placed.add(net)
+        lower = [[first] for first, _ in reversed(stacked)]
+        upper = [[second] for _, second in stacked]
+        if not (shared or stacked):
+            self.tracks = [["vss"]] + loose + central + [["vdd"]]
+        else:
+            self.tracks = ([["vss"]] + loose + [["vdd"]] + lower + central[:1] + upper
+                           + [["vss"]] + central[1:] + shared + [["vdd"]])
 
     def height(self):
         return len(self.tracks) * TRACK_PITCH + 0.6
 
+    def track_index_y(self, index):
+        return snap(self.bottom + 0.3 + TRACK_PITCH / 2 + index * TRACK_PITCH)
+
     def track_y(self, net):
         for index, entry in enumerate(self.tracks):
             if net in entry:
-                return snap(self.bottom + 0.3 + TRACK_PITCH / 2 + index * TRACK_PITCH)
+                return self.track_index_y(index)
         raise KeyError(f"net {net} has no track in this channel")
+
+def places(trunks, net):
+    """A net may climb on one trunk or on a symmetric set of them."""
+    where = trunks.get(net, ())
+    return list(where) if isinstance(where, (tuple, list)) else [where]
 
 
 def route(drawing, channels, trunks, extents):
@@ -243,22 +268,23 @@ def route(drawing, channels, trunks, extents):
             y = channel.track_y(terminal.net)
             drawing.box("met1", terminal.x - 0.115, terminal.y, terminal.x + 0.115, y)
             drawing.via1(terminal.x, y)
-        for net, (left, right) in channel.ranges.items():
-            y = channel.track_y(net)
-            drawing.box("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-            if net in trunks:
-                drawing.via2(trunks[net], y)
-                spans.setdefault(net, []).append(y)
-    for net, ys in spans.items():
+        for index, entry in enumerate(channel.tracks):
+            y = channel.track_index_y(index)
+            for net in entry:
+                left, right = channel.ranges[net]
+                drawing.box("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+                for x in places(trunks, net):
+                    drawing.via2(x, y)
+                    spans.setdefault((net, x), []).append(y)
+    for key, ys in spans.items():
         low, high = min(ys), max(ys)
-        if net in extents:
-            low, high = min(low, extents[net][0]), max(high, extents[net][1])
-        spans[net] = (low - 0.2, high + 0.2)
-    for net, (low, high) in spans.items():
-        for other, (other_low, other_high) in spans.items():
-            if other != net and abs(trunks[net] - trunks[other]) < 0.8 and low < other_high and other_low < high:
+        if key[0] in extents:
+            low, high = min(low, extents[key[0]][0]), max(high, extents[key[0]][1])
+        spans[key] = (low - 0.2, high + 0.2)
+    for (net, x), (low, high) in spans.items():
+        for (other, other_x), (other_low, other_high) in spans.items():
+            if other != net and abs(x - other_x) < 0.8 and low < other_high and other_low < high:
                 raise ValueError(f"trunks {net} and {other} collide")
-        x = trunks[net]
         drawing.box("met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
     return spans
 
@@ -315,7 +341,7 @@ def sequence(x0, specs, gap=1.0):
     return items, x - gap
 
 
-def stack(drawing, rows, y0, trunks, mirrors, extra):
+def stack(drawing, rows, y0, trunks, mirrors):
     """Stack rows with a channel below (sources and drains) and above (gates) each."""
     channels = []
     y = y0
@@ -324,13 +350,13 @@ def stack(drawing, rows, y0, trunks, mirrors, extra):
         terminals = row.draw(scratch, 0.0)
         down = [t for t in terminals if not t.up]
         up = [t for t in terminals if t.up]
-        below = Channel(down, trunks, mirrors, extra.get((index, "below"), ()))
+        below = Channel(down, trunks, mirrors)
         below.bottom = snap(y)
         y += below.height()
         y0_row = snap(y + 0.6)
         found = row.draw(drawing, y0_row)
         below.terminals = [t for t in found if not t.up]
-        above = Channel(up, trunks, mirrors, extra.get((index, "above"), ()))
+        above = Channel(up, trunks, mirrors)
         above.terminals = [t for t in found if t.up]
         y = row.top(y0_row) + 0.4
         above.bottom = snap(y)
@@ -376,7 +402,7 @@ def with_taps(specs, supply, reach=13.0, gap=1.0):
     return result
 
 
-def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0):
+def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0, extra_gap=4.0):
     """Centre devices about x = 0, right-half devices mirrored to the left, then the
     unpaired devices and a tap at each end."""
     supply = "vdd" if kind == "p" else "vss"
@@ -386,11 +412,14 @@ def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0)
     halves, edge = sequence(edge + gap, right, gap) if right else ([], edge)
     items += halves
     items += [(snap(-x - spec_width(spec)), mirrored(spec)) for x, spec in halves]
-    extra, right_edge = sequence(edge + gap, list(right_extra) + [{"tap": supply}], gap)
-    items += extra
-    left = list(left_extra) + [{"tap": supply}]
-    x = -edge - gap
-    for spec in left:
+    items.append((snap(edge + gap), {"tap": supply}))
+    items.append((snap(-edge - gap - 0.41), {"tap": supply}))
+    edge += gap + 0.41
+    if right_extra:
+        extra, _ = sequence(edge + extra_gap, list(right_extra) + [{"tap": supply}], gap)
+        items += extra
+    x = -edge - extra_gap
+    for spec in (list(left_extra) + [{"tap": supply}]) if left_extra else []:
         x -= spec_width(spec)
         items.append((snap(x), spec))
         x -= gap
@@ -405,11 +434,9 @@ def plain(kind, specs, gap=1.0):
     return Row(kind, items)
 
 
-def fingers(total, count):
-    return snap(total / count)
-
-
 # COMPARATOR
+# Every finger has the width of one schematic device, because the models are binned by
+# width: the tail drawn as 4 um fingers against its 2 um bias diode ran about 20 % low.
 
 def bias_rows():
     m1 = fet_spec(8.0, 1.0, ["vss", "ny"] * 4 + ["vss"], "nx", lvt=True)   # each 64 um device as 8 fingers
@@ -425,36 +452,34 @@ def bias_rows():
 def driver_rows():
     nfets, pfets = [], []
     for bit, size in zip(range(5, -1, -1), (8, 4, 2, 1, 1, 1)):
-        count = 2 if size > 1 else 1
         nfets.append(fet_spec(0.65, 0.15, ["vss", f"bitb{bit}"], f"t{bit}"))
         pfets.append(fet_spec(1.0, 0.15, ["vdd", f"bitb{bit}"], f"t{bit}"))
         for output, gate in ((f"sn{bit}", f"bitb{bit}"), (f"sp{bit}", f"sn{bit}")):
-            nets = ["vss", output, "vss"] if count == 2 else ["vss", output]
-            nfets.append(fet_spec(fingers(0.65 * size, count), 0.15, nets, gate))
-            nets = ["vdd", output, "vdd"] if count == 2 else ["vdd", output]
-            pfets.append(fet_spec(fingers(size, count), 0.15, nets, gate))
+            nfets.append(fet_spec(snap(0.65 * size), 0.15, ["vss", output], gate))
+            pfets.append(fet_spec(size, 0.15, ["vdd", output], gate))
     return [plain("n", nfets), plain("p", pfets)]
 
 
 def preamp_rows():
-    tail_units = fet_spec(4.0, 1.0, ["vdd", "tailsrc"] * 4 + ["vdd"], "vbp")   # 16 units of 2 um as 8 fingers
-    switch = fet_spec(4.0, 0.15, ["tailsrc", "tail", "tailsrc"], "clkb")
+    tail_units = fet_spec(2.0, 1.0, ["tailsrc", "vdd"] * 4 + ["tailsrc"], "vbp")   # 8 of the 32 units
+    switch = fet_spec(8.0, 0.15, ["tailsrc", "tail"], "clkb")
     inverter_p = fet_spec(1.0, 0.15, ["vdd", "clkb"], "clkc")
-    tail_row = symmetric("p", centre=[tail_units, switch, tail_units], right_extra=[inverter_p])
+    tail_row = symmetric("p", centre=[switch], right=[tail_units, tail_units], right_extra=[inverter_p])
 
-    # common-centroid pair ABBA ABBA (A: inn to dp, B: inp to dn) with a dummy at each end
-    order = "ABBAABBA"
+    # common-centroid pair ABBA (A: inn to dp, B: inp to dn), each letter two devices
+    # that share a drain, with a dummy at each end tied to the tail
+    order = "ABBA"
     columns = ["tail", "tail"]
     gates = [(0, 0, "tail")]
     for unit, side in enumerate(order):
         columns += ["dp" if side == "A" else "dn", "tail"]
         gates.append((1 + 2 * unit, 2 + 2 * unit, "inn" if side == "A" else "inp"))
     columns.append("tail")
-    gates.append((17, 17, "tail"))
-    pair = fet_spec(6.0, 0.35, columns, gates, lvt=True)
+    gates.append((2 * len(order) + 1, 2 * len(order) + 1, "tail"))
+    pair = fet_spec(12.0, 0.35, columns, gates, lvt=True)
     pair_row = symmetric("p", centre=[pair])
 
-    cascode = fet_spec(3.0, 0.15, ["dn", "outn", "dn"], "vss")
+    cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
     integration = fet_spec(2.0, 2.0, ["vdd"] * 5, "outn", lvt=True)
     integration_fine = fet_spec(2.0, 0.85, ["vdd", "vdd"], "outn", lvt=True)
     cascode_row = symmetric("p", right=[cascode, integration, integration_fine])
@@ -470,17 +495,16 @@ def preamp_rows():
 
 
 def latch_rows():
-    pair = fet_spec(1.0, 0.5, ["sp_s", "tail_s", "sn_s", "tail_s", "sp_s"],
-                    [(0, 0, "outp"), (1, 2, "outn"), (3, 3, "outp")], lvt=True)
+    pair = fet_spec(2.0, 0.5, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
-    tail = fet_spec(1.0, 0.15, ["vss", "tail_s", "vss"], "clk_s")
+    tail = fet_spec(2.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
     strongarm_n = symmetric("n", centre=[pair], right=[cross_n], right_extra=[tail], left_extra=clock_n)
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
     reset_node = fet_spec(0.5, 0.15, ["sn_s", "vdd"], "clk_s")
-    clock_p = [fet_spec(1.0, 0.15, ["vdd", "clk_s", "vdd"], "clkb_s"), fet_spec(1.0, 0.15, ["vdd", "clkb_s"], "clkc")]
+    clock_p = [fet_spec(2.0, 0.15, ["vdd", "clk_s"], "clkb_s"), fet_spec(1.0, 0.15, ["vdd", "clkb_s"], "clkc")]
     strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node], right_extra=clock_p)
 
     # SR latch: latchp resets through the right half, latchn sets through the left
@@ -495,9 +519,13 @@ def latch_rows():
     return [strongarm_n, strongarm_p, sr_n, sr_p]
 
 
+# Trunks of the two outputs and of the latch nodes stay near the axis. Clock nets climb
+# on a trunk each side, so that they cross both halves alike, and stay short because
+# the clock inverters are small.
 TRUNKS = {
-    "outp": -29, "latchn": -36, "clk_s": -37, "clkb_s": -38,
-    "outn": 29, "latchp": 36, "clkc": 37, "clkb": 38, "vbp": 39, "vdd": 40, "vss": 41,
+    "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
+    "clkb": (-9, 9), "clkc": (-10, 10), "clk_s": (-16, 16), "clkb_s": (-17, 17),
+    "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
     "tail": 0, "dp": -2, "dn": 2,
     "nx": -10, "ny": -11, "nstart": -12,
     "sp_s": -12, "sn_s": 12,
@@ -538,14 +566,16 @@ def draw(path):
 
     resistor_channel = Channel(terminals, trunks, MIRRORS)
     resistor_channel.bottom = 26.5
-    channels, top = stack(drawing, rows, 26.5 + resistor_channel.height(), trunks, MIRRORS, {})
+    channels, top = stack(drawing, rows, 26.5 + resistor_channel.height(), trunks, MIRRORS)
     channels.insert(0, resistor_channel)
     spans = route(drawing, channels, trunks, {"vbp": (22.7, 22.7), "vss": (10.0, 10.0)})
 
     # PORTS
     for port in PORTS:
-        if port in spans:
-            drawing.label("met3", trunks[port], (spans[port][0] + spans[port][1]) / 2, port)
+        x = (places(trunks, port) or [None])[-1]
+        if (port, x) in spans:
+            low, high = spans[(port, x)]
+            drawing.label("met3", x, (low + high) / 2, port)
             continue
         channel = next(c for c in channels if port in c.ranges)
         left, right = channel.ranges[port]

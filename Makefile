@@ -1,4 +1,4 @@
-.PHONY: all demo test clean layout
+.PHONY: all demo test clean layout picture
 .DELETE_ON_ERROR:
 
 all: rtl layout
@@ -13,6 +13,10 @@ layout: build/gds/comparator.gds
 build/gds/comparator.gds: layout/comparator.py
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/comparator.py $@
+
+# The picture in the README is generated, and committed with its generator.
+picture: build/gds/comparator.gds layout/plot.py
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_PYTHON) layout/plot.py build/gds/comparator.gds doc/comparator_layout.png
 
 demo: all
 	signoff sim signoff/wescal.toml converter --corner tt

@@ -14,9 +14,8 @@ def plot(gds, png, width=1000, height=900):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.load_layer_props(properties)
     view.max_hier()
     iterator = view.begin_layers()
     while not iterator.at_end():

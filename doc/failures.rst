@@ -103,3 +103,36 @@ Calibration
 - **The calibration bench took 3.4 CPU minutes a sample.** Its transient had no maximum
   step, and each offset search ran three clocks. With a 1 ns maximum step and one
   evaluation per search step a sample takes 45 to 67 s.
+
+Comparator layout
+-----------------
+
+- **Offset from one clock track.** The lowest track of one routing channel carried the
+  preamp's clkb, and the highest track of the channel below carried outn, so the two ran
+  side by side for 25 um across the channel boundary. Magic extracted 1.2 fF between
+  them, against 0.03 fF for outp. The same 1.2 fF added to the schematic moved the
+  preamp outputs 12 mV apart at the latch trip, about 2.3 mV at the input, and the
+  recovery bench on the extracted comparator decided -1.2 mV wrongly at every corner.
+  Every channel now has a vss track at its bottom and a vdd track at its top, unpaired
+  nets sit between their own supply tracks, and the clock nets climb on one trunk each
+  side. These figures are from a held-input transient at tt and code 32 that was run
+  while drawing and is not kept in the project.
+- **Recovery doubled by distant trunks.** The first layout took every climbing net to a
+  band of trunks at the block's edge, 30 to 36 um from the devices. The latch nodes
+  carried 35 fF of wire and ran beside the clock trunks, and the recovery at ss_hot was
+  19.9 ns against 10.5 ns on the schematic. The output and latch trunks now sit within
+  7 um of the axis.
+- **Tail current 20 % low from wider fingers.** The 32 tail units were first drawn as
+  16 fingers of 4 um. LVS merges them, but the models are binned by width, and the
+  4 um fingers mirrored the 2 um bias diode with about 20 % less current. Every finger now
+  has the width of one schematic device, except the bias's 64 um devices, which are eight
+  8 um fingers each and give the same vbp within 1 mV.
+- **Dummies tied to vdd failed LVS.** The pair's end dummies, with their gates on vdd and
+  both diffusions on the tail, were extracted as extra pfets. With the gate on the tail
+  as well, every terminal but the well is on one net, and netgen drops them.
+- **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
+  (66/13). The marker is now exactly L, and the heads lie outside it.
+- **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a
+  tap (Magic's LU.2 and LU.3). Taps are placed every 13 um along a row.
+- **A stale GDS was signed off.** A script error left the old build/gds/comparator.gds in
+  place, and signoff judged it. The Makefile deletes a target whose recipe fails.

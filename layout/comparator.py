@@ -238,8 +238,9 @@ class Channel:
         if not (shared or stacked):
             self.tracks = [["vss"]] + loose + central + [["vdd"]]
         else:
+            spaced = [track for entry in shared for track in ([], entry)] + [[]]
             self.tracks = ([["vss"]] + loose + [["vdd"]] + lower + central[:1] + upper
-                           + [["vss"]] + central[1:] + shared + [["vdd"]])
+                           + [["vss"]] + central[1:] + spaced + [["vdd"]])
 
     def height(self):
         return len(self.tracks) * TRACK_PITCH + 0.6
@@ -302,9 +303,10 @@ def spec_width(spec):
 
 
 class Row:
-    def __init__(self, kind, items):
+    def __init__(self, kind, items, matched=False):
         self.kind = kind
         self.items = items          # (x, spec) pairs
+        self.matched = matched      # mirrored halves, whose channels keep pairs symmetric
         self.boxes = []
 
     def height(self):
@@ -350,13 +352,14 @@ def stack(drawing, rows, y0, trunks, mirrors):
         terminals = row.draw(scratch, 0.0)
         down = [t for t in terminals if not t.up]
         up = [t for t in terminals if t.up]
-        below = Channel(down, trunks, mirrors)
+        pairs = mirrors if row.matched else {}
+        below = Channel(down, trunks, pairs)
         below.bottom = snap(y)
         y += below.height()
         y0_row = snap(y + 0.6)
         found = row.draw(drawing, y0_row)
         below.terminals = [t for t in found if not t.up]
-        above = Channel(up, trunks, mirrors)
+        above = Channel(up, trunks, pairs)
         above.terminals = [t for t in found if t.up]
         y = row.top(y0_row) + 0.4
         above.bottom = snap(y)
@@ -423,7 +426,7 @@ def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0,
         x -= spec_width(spec)
         items.append((snap(x), spec))
         x -= gap
-    return Row(kind, items)
+    return Row(kind, items, matched=True)
 
 
 def plain(kind, specs, gap=1.0):

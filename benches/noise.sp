@@ -49,7 +49,7 @@ vpositive positive_source 0 {vref/2}
 vnegative negative_source 0 {vref/2}
 rpositive positive_source inp 500
 rnegative negative_source inn 500
-xcomparator inp inn clkc trim_high trim_low trim_low trim_low trim_low trim_low comp vdd vss comparator
+xcomparator inp inn clkc trim_high trim_low trim_low trim_low trim_low trim_low comp vdd vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
 
 .control
@@ -69,7 +69,7 @@ let signs[1] = -1
 * INTEGRATION TIME AND GAIN
 * Two runs at +1 mV and -1 mV. The preamp gain is the change of the output difference at
 * the latch trip over 2 mV, and t_int runs from the second clkc edge to the trip.
-save v(clkc) v(vdd) v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.latchp) v(xcomparator.latchn)
+save v(clkc) v(vdd) v(outp) v(outn) v(latchp) v(latchn)
 let index = 0
 repeat 2
   let positive_level = 0.6 + signs[index]*0.5m
@@ -80,12 +80,12 @@ repeat 2
   let half_supply = v(vdd)[0]/2
   meas tran clock_edge when v(clkc)=$&half_supply rise=2
   if index = 0
-    meas tran trip when v(xcomparator.latchn)=$&half_supply fall=1 from=$&clock_edge
+    meas tran trip when v(latchn)=$&half_supply fall=1 from=$&clock_edge
   else
-    meas tran trip when v(xcomparator.latchp)=$&half_supply fall=1 from=$&clock_edge
+    meas tran trip when v(latchp)=$&half_supply fall=1 from=$&clock_edge
   end
-  meas tran output_p find v(xcomparator.outp) at=$&trip
-  meas tran output_n find v(xcomparator.outn) at=$&trip
+  meas tran output_p find v(outp) at=$&trip
+  meas tran output_n find v(outn) at=$&trip
   let difference[index] = output_p - output_n
   let fire[index] = trip - clock_edge
   let index = index + 1

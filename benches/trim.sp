@@ -39,8 +39,15 @@ rtrim1 trim1_source trim1 500
 rtrim0 trim0_source trim0 500
 
 * COMPARATOR
-xcomparator inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 comp comparator_vdd comparator_vss comparator
+xcomparator inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 comp comparator_vdd comparator_vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
+
+* HOLD
+* Open during the searches. The held point closes them to 1 ohm.
+rhold_p outp hold_p 1e12
+rhold_n outn hold_n 1e12
+vhold_p hold_p 0 dc 0.3 ac 0
+vhold_n hold_n 0 dc 0.3 ac 0
 
 * UNIT CAPACITANCE
 * One trim unit in each state, swept by a small signal at mid-ramp, gives C_unit for the ratio.
@@ -64,6 +71,8 @@ let high = 0
 let centre = 0
 let tail_ua = 0
 let c_out_ff = 0
+let c_out_p = 0
+let c_out_n = 0
 let latch_delay_ns = 0
 let pair_source_v = 0
 let pair_drain_v = 0
@@ -87,7 +96,7 @@ let unit_ratio_pct = 0
 save v(comp) v(vdd)
 
 * COARSE SEARCH
-* Codes 0, 32 and 63 over 80 mV in twelve halvings, 0.02 mV.
+* Codes 0, 32 and 63 over 80 mV in fourteen halvings, 0.005 mV.
 * Each run is one evaluation. The input moves by alter, because a reset costs more than the run.
 * The inputs straddle 0.6 V, which is vref/2 at every corner.
 let index = 0
@@ -98,7 +107,7 @@ repeat 13
     reset
     let low = -40m
     let high = 40m
-    repeat 12
+    repeat 14
       let middle = (low + high)/2
       let positive_level = 0.6 + middle/2
       let negative_level = 0.6 - middle/2
@@ -119,7 +128,7 @@ end
 
 * FINE SEARCH
 * The other codes start from a straight line through the coarse points and search
-* 5 mV in eight halvings (0.02 mV). A result at a window edge counts as a miss.
+* 5 mV in ten halvings (0.005 mV). A result at a window edge counts as a miss.
 let index = 0
 repeat 13
   let code_now = codes[index]
@@ -134,7 +143,7 @@ repeat 13
     reset
     let low = centre - 2.5m
     let high = centre + 2.5m
-    repeat 8
+    repeat 10
       let middle = (low + high)/2
       let positive_level = 0.6 + middle/2
       let negative_level = 0.6 - middle/2
@@ -186,49 +195,44 @@ end
 
 * OPERATING POINT AT THE TRIP
 * Code 32 with 1.2 mV beyond its flip point, two clocks, measured on the second.
-* C_out hangs mostly on vdd, so the supply current hides the tail. The charge that the
-* reset switches dump into vss, over the output swing, gives C_out, and C_out times the
-* early ramp slope gives the tail current.
 alterparam code = 32
 reset
 let positive_level = 0.6 + (offsets[10] + 1.2m)/2
 let negative_level = 0.6 - (offsets[10] + 1.2m)/2
 alter vpositive dc = $&positive_level
 alter vnegative dc = $&negative_level
-save v(comp) v(vdd) v(clkc) i(vsense_ground) v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.latchn) v(xcomparator.xpreamp.tail) v(xcomparator.xpreamp.dp)
+save v(comp) v(vdd) v(clkc) v(outp) v(latchn) v(xcomparator.xpreamp.sourcep) v(xcomparator.xpreamp.dp)
 tran 0.05n 116n
 let half_supply = v(vdd)[0]/2
+let supply_level = v(vdd)[0]
 meas tran clock_edge when v(clkc)=$&half_supply rise=2
-meas tran clock_fall when v(clkc)=$&half_supply fall=2
-let before = clock_edge - 4n
-let start = clock_edge + 1n
-let stop = clock_edge + 3n
-let swing_time = clock_fall - 0.2n
-let reset_end = clock_fall + 8n
-meas tran idle_current avg i(vsense_ground) from=$&before to=$&clock_edge
-meas tran reset_charge integ i(vsense_ground) from=$&clock_fall to=$&reset_end
-meas tran swing_p find v(xcomparator.outp) at=$&swing_time
-meas tran swing_n find v(xcomparator.outn) at=$&swing_time
-meas tran ramp_start_p find v(xcomparator.outp) at=$&start
-meas tran ramp_stop_p find v(xcomparator.outp) at=$&stop
-meas tran ramp_start_n find v(xcomparator.outn) at=$&start
-meas tran ramp_stop_n find v(xcomparator.outn) at=$&stop
-meas tran latch_fire when v(xcomparator.latchn)=$&half_supply fall=1 from=$&clock_edge
-meas tran pair_source find v(xcomparator.xpreamp.tail) at=$&latch_fire
+meas tran latch_fire when v(latchn)=$&half_supply fall=1 from=$&clock_edge
+meas tran pair_source find v(xcomparator.xpreamp.sourcep) at=$&latch_fire
 meas tran pair_drain find v(xcomparator.xpreamp.dp) at=$&latch_fire
-meas tran cascode_drain find v(xcomparator.outp) at=$&latch_fire
-let c_out = (reset_charge - idle_current*8n)/(swing_p + swing_n)
-let c_out_ff = c_out*1e15
-let tail_ua = c_out*(ramp_stop_p - ramp_start_p + ramp_stop_n - ramp_start_n)/2n*1e6
+meas tran cascode_drain find v(outp) at=$&latch_fire
 let latch_delay_ns = (latch_fire - clock_edge)*1e9
 let pair_source_v = pair_source
 let pair_drain_v = pair_drain
 let cascode_drain_v = cascode_drain
 
-* UNIT CAPACITANCE
-save i(vunit_on) i(vunit_off)
+* HELD POINT
+* With the clock held high and both outputs held at 0.3 V, mid-ramp, the hold sources carry
+* the tail current, and their admittance gives C_out at code 32.
+alter rhold_p = 1
+alter rhold_n = 1
+alter @vclock[pulse] = [ $&supply_level $&supply_level 0 0.2n 0.2n 1 2 ]
+save i(vhold_p) i(vhold_n) i(vunit_on) i(vunit_off)
+op
+let tail_ua = abs(i(vhold_p) + i(vhold_n))*1e6
+alter vhold_p ac = 1
 ac lin 1 1meg 1meg
+let c_out_p = abs(imag(i(vhold_p)))/(2*pi*1e6)
 let c_unit_ff = (abs(imag(i(vunit_on))) - abs(imag(i(vunit_off))))/(2*pi*1e6)*1e15
+alter vhold_p ac = 0
+alter vhold_n ac = 1
+ac lin 1 1meg 1meg
+let c_out_n = abs(imag(i(vhold_n)))/(2*pi*1e6)
+let c_out_ff = (c_out_p + c_out_n)/2*1e15
 let unit_ratio_pct = 2*c_unit_ff/c_out_ff*100
 
 * RESULTS

@@ -5,51 +5,64 @@ XM1 clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XM2 clkb clkc vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit inverter
 
 * TAIL
-* 32 units of the bias diode give about 40 uA at tt, so the outputs reach the latch trip in about 8 ns.
-Xtail1 tailsrc vbp vdd preamp_tail_quad
-Xtail2 tailsrc vbp vdd preamp_tail_quad
-Xtail3 tailsrc vbp vdd preamp_tail_quad
-Xtail4 tailsrc vbp vdd preamp_tail_quad
-Xtail5 tailsrc vbp vdd preamp_tail_quad
-Xtail6 tailsrc vbp vdd preamp_tail_quad
-Xtail7 tailsrc vbp vdd preamp_tail_quad
-Xtail8 tailsrc vbp vdd preamp_tail_quad
+* 28 units of the bias diode give about 28 uA at tt, so the outputs reach the latch trip in about 12 ns.
+Xtail1 tailsrc vbp vdd preamp_tail_quad $ four bias units each
+Xtail2 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
+Xtail3 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
+Xtail4 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
+Xtail5 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
+Xtail6 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
+Xtail7 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
 XM3 tail clkb tailsrc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clock switch, 30 mV drop at ss_cold
 
 * INPUT PAIR
 * Each side is four repeated instances (16.8 um2) so that every finger has its own mismatch draw.
 * The wells sit on vdd. Their body effect lifts the tail node enough to keep the pair in
 * saturation above the cascodes, where wells on the tail left it 40 mV across and in triode.
-XM4 dp inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 137, moderate inversion, I_D/g_m about 65 mV
-XM5 dp inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM6 dp inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM7 dp inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM8 dn inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM9 dn inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM10 dn inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM11 dn inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 137, moderate inversion, I_D/g_m about 75 mV
+XM5 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+XM6 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+XM7 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+XM8 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM9 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+XM10 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+XM11 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+
+* SOURCE DEGENERATION
+* The trim step is (I_D/g_m + I_D*R)*2C_unit/C_out. I_D*R follows V_GS of the bias block's
+* reference device, which is highest at the slow corner and cold, where I_D/g_m is lowest,
+* so the step spreads 1.09 times over the corners instead of 1.16 without it.
+XR1 sourcep tail vss sky130_fd_pr__res_high_po W=0.5 L=0.5 $ about 1.4 kohm with its heads
+XR2 sourcen tail vss sky130_fd_pr__res_high_po W=0.5 L=0.5 $ about 1.4 kohm with its heads
 
 * CASCODES
 XM12 outp vss dp vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low V_SG, holds dp near 1 V
 XM13 outn vss dn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low V_SG, holds dn near 1 V
 
 * RESET
+* The tail and the pair's drains are grounded too. Left floating, they leaked down for
+* microseconds and the first decision after the frame's idle clocks started from another state.
+XM16 tail clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest nfet, clears the tail and both sources in a few ns
+XM17 dp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest nfet, little load on the drain
+XM18 dn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest nfet, little load on the drain
 XM14 outp clkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears C_out in under 1 ns
 XM15 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears C_out in under 1 ns
 
 * INTEGRATION CAPACITANCE
 * Inverted pfet_01v8_lvt gates, the same device as the trim units, so that the process corner
 * moves C_out and the trim step together.
-XC1 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF
-XC2 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC3 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC4 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.85 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by 0.8 %
-XC6 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF
-XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.85 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by 0.8 %
+XC1 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF each
+XC2 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC3 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC4 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC11 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
+XC6 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF each
+XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC12 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
 C1 outp vss 5f $ wire
 C2 outn vss 5f $ wire
 
@@ -57,7 +70,7 @@ C2 outn vss 5f $ wire
 
 .subckt preamp_tail_quad drain gate vdd
 XM1 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as the bias diode
-XM2 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units
+XM3 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units
+XM4 drain gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units
 .ends preamp_tail_quad

@@ -27,7 +27,7 @@ BAR = 0.33
 # TRACKS AND TRUNKS
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.26
-TRUNK_WIDTH = 0.4
+TRUNK_WIDTH = 0.3
 
 
 def snap(value):
@@ -164,23 +164,26 @@ def tap(drawing, x0, y0, kind, height, net):
     return [Terminal(x0 + 0.205, top, net, False)], (x0, y0, right, y0 + height)
 
 
-def resistor(drawing, x0, yc, length, nets):
+def resistor(drawing, x0, yc, length, nets, width=0.35, up=True):
+    """A horizontal res_high_po. Magic takes its length from the marker (66/13), so the
+    marker is exactly the drawn length and the contact heads lie outside it."""
     head = 2.1
+    half = width / 2
     end = x0 + 2 * head + length
-    drawing.box("poly", x0, yc - 0.175, end, yc + 0.175)
-    drawing.box("polyres", x0 + head, yc - 0.175, end - head, yc + 0.175)
-    drawing.box("npc", x0 - 0.095, yc - 0.27, end + 0.095, yc + 0.27)
-    drawing.box("psdm", x0 - 0.11, yc - 0.285, end + 0.11, yc + 0.285)
-    drawing.box("rpm", x0 - 0.2, yc - 0.635, end + 0.2, yc + 0.635)
+    drawing.box("poly", x0, yc - half, end, yc + half)
+    drawing.box("polyres", x0 + head, yc - half, end - head, yc + half)
+    drawing.box("npc", x0 - 0.095, yc - half - 0.095, end + 0.095, yc + half + 0.095)
+    drawing.box("psdm", x0 - 0.11, yc - half - 0.11, end + 0.11, yc + half + 0.11)
+    drawing.box("rpm", x0 - 0.2, yc - max(half + 0.2, 0.635), end + 0.2, yc + max(half + 0.2, 0.635))
     terminals = []
     for left, net in ((x0, nets[0]), (end - 2.16, nets[1])):
         drawing.box("licon", left + 0.08, yc - 0.095, left + 2.08, yc + 0.095)
-        drawing.box("li1", left, yc - 0.175, left + 2.16, yc + 0.175)
+        drawing.box("li1", left, yc - max(half, 0.175), left + 2.16, yc + max(half, 0.175))
         for k in range(5):
             drawing.square("mcon", left + 0.36 + k * 0.36, yc, CONTACT)
         drawing.box("met1", left + 0.245, yc - 0.145, left + 1.915, yc + 0.145)
-        terminals.append(Terminal(left + 1.08, yc + 0.145, net, True))
-    return terminals, (x0, yc - 0.175, end, yc + 0.175)
+        terminals.append(Terminal(left + 1.08, yc + (0.145 if up else -0.145), net, up))
+    return terminals, (x0, yc - half, end, yc + half)
 
 
 def mim(drawing, x0, y0, size):
@@ -235,12 +238,14 @@ class Channel:
                 placed.add(net)
         lower = [[first] for first, _ in reversed(stacked)]
         upper = [[second] for _, second in stacked]
-        if not (shared or stacked):
-            self.tracks = [["vss"]] + loose + central + [["vdd"]]
-        else:
-            spaced = [track for entry in shared for track in ([], entry)] + [[]]
-            self.tracks = ([["vss"]] + loose + [["vdd"]] + lower + central[:1] + upper
-                           + [["vss"]] + central[1:] + spaced + [["vdd"]])
+        supplies = iter([["vss"], ["vdd"]] * 64)
+        self.tracks = [next(supplies)]
+        for entry in loose + central:
+            self.tracks += [entry, next(supplies)]
+        if stacked:
+            self.tracks += lower + [next(supplies)] + upper + [next(supplies)]
+        if shared:
+            self.tracks += [track for entry in shared for track in ([], entry)] + [[], next(supplies)]
 
     def height(self):
         return len(self.tracks) * TRACK_PITCH + 0.6
@@ -296,9 +301,15 @@ def fet_spec(width, length, columns, gates, lvt=False):
     return {"width": width, "length": length, "columns": columns, "gates": gates, "lvt": lvt}
 
 
+def resistor_spec(length, width, nets):
+    return {"resistor": nets, "length": length, "bar": width}
+
+
 def spec_width(spec):
     if "tap" in spec:
         return 0.41
+    if "resistor" in spec:
+        return 4.2 + spec["length"]
     return fet_width(len(spec["columns"]) - 1, spec["length"])
 
 
@@ -310,7 +321,7 @@ class Row:
         self.boxes = []
 
     def height(self):
-        return max(spec.get("width", 0.0) for _, spec in self.items)
+        return max(1.3 if "resistor" in spec else spec.get("width", 0.0) for _, spec in self.items)
 
     def draw(self, drawing, y0):
         terminals = []
@@ -319,6 +330,9 @@ class Row:
         for x, spec in self.items:
             if "tap" in spec:
                 found, box = tap(drawing, x, y0, self.kind, min(max(height, 0.42), 2.0), spec["tap"])
+            elif "resistor" in spec:
+                found, box = resistor(drawing, x, y0 + 0.65, spec["length"], spec["resistor"],
+                                      spec["bar"], up=False)
             else:
                 found, box = fet(drawing, x, y0, self.kind, spec["width"], spec["length"],
                                  spec["columns"], spec["gates"], spec["lvt"])
@@ -372,7 +386,7 @@ def stack(drawing, rows, y0, trunks, mirrors):
 # The left half carries outp and its own nets, the right half their partners. Right-half
 # devices are drawn once and mirrored, so that both outputs see the same parasitics.
 
-PAIRS = [("outp", "outn"), ("dp", "dn"), ("sp_s", "sn_s"), ("latchn", "latchp"),
+PAIRS = [("outp", "outn"), ("dp", "dn"), ("sourcep", "sourcen"), ("sp_s", "sn_s"), ("latchn", "latchp"),
          ("set", "reset"), ("qb", "qi"), ("mid2", "mid1"), ("comp", "qdummy"), ("inp", "inn")]
 PAIRS += [(f"sp{bit}", f"sn{bit}") for bit in range(6)]
 MIRRORS = dict(PAIRS + [(right, left) for left, right in PAIRS])
@@ -381,6 +395,8 @@ MIRRORS = dict(PAIRS + [(right, left) for left, right in PAIRS])
 def mirrored(spec):
     if "tap" in spec:
         return spec
+    if "resistor" in spec:
+        return dict(spec, resistor=tuple(MIRRORS.get(net, net) for net in reversed(spec["resistor"])))
     columns = [MIRRORS.get(net, net) for net in reversed(spec["columns"])]
     fingers = len(columns) - 1
     gates = spec["gates"]
@@ -405,7 +421,7 @@ def with_taps(specs, supply, reach=13.0, gap=1.0):
     return result
 
 
-def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0, extra_gap=4.0):
+def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0, extra_gap=2.0):
     """Centre devices about x = 0, right-half devices mirrored to the left, then the
     unpaired devices and a tap at each end."""
     supply = "vdd" if kind == "p" else "vss"
@@ -464,80 +480,85 @@ def driver_rows():
 
 
 def preamp_rows():
-    tail_units = fet_spec(2.0, 1.0, ["tailsrc", "vdd"] * 4 + ["tailsrc"], "vbp")   # 8 of the 32 units
+    tail_units = fet_spec(2.0, 1.0, ["tailsrc", "vdd"] * 4, "vbp")   # 7 of the 28 units
     switch = fet_spec(8.0, 0.15, ["tailsrc", "tail"], "clkb")
     inverter_p = fet_spec(1.0, 0.15, ["vdd", "clkb"], "clkc")
     tail_row = symmetric("p", centre=[switch], right=[tail_units, tail_units], right_extra=[inverter_p])
 
-    # common-centroid pair ABBA (A: inn to dp, B: inp to dn), each letter two devices
-    # that share a drain, with a dummy at each end tied to the tail
-    order = "ABBA"
-    columns = ["tail", "tail"]
-    gates = [(0, 0, "tail")]
-    for unit, side in enumerate(order):
-        columns += ["dp" if side == "A" else "dn", "tail"]
-        gates.append((1 + 2 * unit, 2 + 2 * unit, "inn" if side == "A" else "inp"))
-    columns.append("tail")
-    gates.append((2 * len(order) + 1, 2 * len(order) + 1, "tail"))
-    pair = fet_spec(12.0, 0.35, columns, gates, lvt=True)
-    pair_row = symmetric("p", centre=[pair])
+    # tail and drain resets with the source degeneration
+    tail_reset = fet_spec(0.42, 0.15, ["tail", "vss"], "clkb")
+    degeneration = resistor_spec(0.5, 0.5, ("tail", "sourcen"))
+    drain_reset = fet_spec(0.42, 0.15, ["dn", "vss"], "clkb")
+    inverter_n = fet_spec(0.65, 0.15, ["vss", "clkb"], "clkc")
+    source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset], right_extra=[inverter_n])
+
+    # common-centroid pair ABBA (A: inn to dp from sourcep, B: inp to dn from sourcen).
+    # The two sides have their own sources, so each letter pair is its own diffusion.
+    # The end dummies sit wholly on vdd, because a dummy on a source put 70 fF on it.
+    outer = fet_spec(12.0, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
+    inner = fet_spec(12.0, 0.35, ["sourcen", "dn", "sourcen", "dn", "sourcen"], "inp", lvt=True)
+    dummy = fet_spec(12.0, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
+    pair_row = symmetric("p", centre=[dummy, outer, inner, outer, dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
-    integration = fet_spec(2.0, 2.0, ["vdd"] * 5, "outn", lvt=True)
-    integration_fine = fet_spec(2.0, 0.85, ["vdd", "vdd"], "outn", lvt=True)
+    integration = fet_spec(2.0, 2.0, ["vdd"] * 6, "outn", lvt=True)
+    integration_fine = fet_spec(2.0, 1.7, ["vdd", "vdd"], "outn", lvt=True)
     cascode_row = symmetric("p", right=[cascode, integration, integration_fine])
 
     unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)
     trim_large = symmetric("p", right=[unit(16, 5), unit(16, 5)])   # the 32-unit group in two halves
     trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0)])
 
-    reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
-    inverter_n = fet_spec(0.65, 0.15, ["vss", "clkb"], "clkc")
-    reset_row = symmetric("n", right=[reset], right_extra=[inverter_n])
-    return [tail_row, pair_row, cascode_row, trim_large, trim_small, reset_row]
+    return [tail_row, source_row, pair_row, cascode_row, trim_large, trim_small]
 
 
 def latch_rows():
+    # The preamp's output resets and the SR latch's input inverters share the StrongARM's
+    # rows, which keeps the output and latch trunks short.
     pair = fet_spec(2.0, 0.5, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
+    output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
+    input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
     tail = fet_spec(2.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair], right=[cross_n], right_extra=[tail], left_extra=clock_n)
+    strongarm_n = symmetric("n", centre=[pair], right=[cross_n, output_reset, input_n],
+                            right_extra=[tail], left_extra=clock_n)
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
     reset_node = fet_spec(0.5, 0.15, ["sn_s", "vdd"], "clk_s")
+    input_p = fet_spec(1.0, 0.15, ["reset", "vdd"], "latchp")
     clock_p = [fet_spec(2.0, 0.15, ["vdd", "clk_s"], "clkb_s"), fet_spec(1.0, 0.15, ["vdd", "clkb_s"], "clkc")]
-    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node], right_extra=clock_p)
+    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node, input_p], right_extra=clock_p)
 
     # SR latch: latchp resets through the right half, latchn sets through the left
-    sr_n = symmetric("n", right=[fet_spec(0.65, 0.15, ["reset", "vss"], "latchp"),
-                                 fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),
+    sr_n = symmetric("n", right=[fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),
                                  fet_spec(0.65, 0.15, ["qi", "vss"], "qb"),
                                  fet_spec(1.0, 0.15, ["qdummy", "vss"], "qi")])
-    sr_p = symmetric("p", right=[fet_spec(1.0, 0.15, ["reset", "vdd"], "latchp"),
-                                 fet_spec(2.0, 0.15, ["mid1", "vdd"], "reset"),
+    sr_p = symmetric("p", right=[fet_spec(2.0, 0.15, ["mid1", "vdd"], "reset"),
                                  fet_spec(2.0, 0.15, ["qi", "mid1"], "qb"),
                                  fet_spec(2.0, 0.15, ["qdummy", "vdd"], "qi")])
     return [strongarm_n, strongarm_p, sr_n, sr_p]
 
 
-# Trunks of the two outputs and of the latch nodes stay near the axis. Clock nets climb
-# on a trunk each side, so that they cross both halves alike, and stay short because
-# the clock inverters are small.
+# Trunks of the two outputs and of the latch nodes stay near the axis. A clock that
+# passes the trim rows climbs on a trunk each side, since a trunk on one side crosses
+# only one output's tracks. Clock trunks stay apart from each other, since two clocks of
+# opposite phase side by side double their load.
 TRUNKS = {
     "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
-    "clkb": (-9, 9), "clkc": (-10, 10), "clk_s": (-16, 16), "clkb_s": (-17, 17),
+    "clkb": (-9, 9), "clk_s": 11, "clkb_s": -11, "clkc": (-15, 15),
     "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
-    "tail": 0, "dp": -2, "dn": 2,
+    "tail": 0, "dp": -2, "dn": 2, "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,
-    "sp_s": -12, "sn_s": 12,
+    "sp_s": -5.5, "sn_s": 5.5,
     "set": -13, "reset": 13, "qb": -14, "qi": 14, "comp": -15, "qdummy": 15,
 }
 TRUNKS.update({f"sp{bit}": -30 - (5 - bit) for bit in range(6)})
 TRUNKS.update({f"sn{bit}": 30 + (5 - bit) for bit in range(6)})
 
-PORTS = ["inp", "inn", "clkc", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss"]
+PORTS = ["inp", "inn", "clkc", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss",
+         "outp", "outn", "latchp", "latchn"]
 
 
 def draw(path):

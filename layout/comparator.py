@@ -240,6 +240,9 @@ class Channel:
         upper = [[second] for _, second in stacked]
         supplies = iter([["vss"], ["vdd"]] * 64)
         self.tracks = [next(supplies)]
+        if not mirrors:
+            self.tracks += loose + central + [next(supplies)]
+            return
         for entry in loose + central:
             self.tracks += [entry, next(supplies)]
         if stacked:

@@ -200,6 +200,9 @@ def mim(drawing, x0, y0, size):
 # Each row of devices sends its sources and drains down, and its gates up, on met1 stubs
 # into horizontal met2 tracks. Nets that leave a channel climb on vertical met3 trunks.
 
+STUBS = {}
+
+
 class Channel:
     """Horizontal met2 tracks between two rows. Every channel is bounded by a vss track
     below and a vdd track above, so that no net couples into the next channel. The two
@@ -236,8 +239,16 @@ class Channel:
                 left, right = self.ranges[net]
                 (central if abs(left + right) < 0.6 else loose).append([net])
                 placed.add(net)
-        lower = [[first] for first, _ in reversed(stacked)]
-        upper = [[second] for _, second in stacked]
+        # Of a stacked pair, the net with more stub metal so far takes the slot nearer
+        # the row, so that both end with about the same.
+        upward = any(terminal.up for terminal in terminals)
+        lower, upper = [], []
+        for first, second in stacked:
+            near, far = (first, second) if STUBS.get(first, 0) >= STUBS.get(second, 0) else (second, first)
+            STUBS[far] = STUBS.get(far, 0) + sum(t.net == far for t in terminals)
+            low, high = (near, far) if upward else (far, near)
+            lower.insert(0, [low])
+            upper.append([high])
         supplies = iter([["vss"], ["vdd"]] * 64)
         self.tracks = [next(supplies)]
         if not mirrors:
@@ -290,6 +301,13 @@ def route(drawing, channels, trunks, extents):
         if key[0] in extents:
             low, high = min(low, extents[key[0]][0]), max(high, extents[key[0]][1])
         spans[key] = (low - 0.2, high + 0.2)
+
+    # mirrored trunks are drawn over the same height
+    for (net, x), (low, high) in list(spans.items()):
+        partner = (MIRRORS.get(net), -x)
+        if partner in spans:
+            other = spans[partner]
+            spans[(net, x)] = (min(low, other[0]), max(high, other[1]))
     for (net, x), (low, high) in spans.items():
         for (other, other_x), (other_low, other_high) in spans.items():
             if other != net and abs(x - other_x) < 0.8 and low < other_high and other_low < high:
@@ -525,14 +543,15 @@ def latch_rows():
     tail = fet_spec(2.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
     strongarm_n = symmetric("n", centre=[pair], right=[cross_n, output_reset, input_n],
-                            right_extra=[tail], left_extra=clock_n)
+                            right_extra=[tail], left_extra=clock_n, extra_gap=5.0)
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
     reset_node = fet_spec(0.5, 0.15, ["sn_s", "vdd"], "clk_s")
     input_p = fet_spec(1.0, 0.15, ["reset", "vdd"], "latchp")
     clock_p = [fet_spec(2.0, 0.15, ["vdd", "clk_s"], "clkb_s"), fet_spec(1.0, 0.15, ["vdd", "clkb_s"], "clkc")]
-    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node, input_p], right_extra=clock_p)
+    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node, input_p], right_extra=clock_p,
+                            extra_gap=5.0)
 
     # SR latch: latchp resets through the right half, latchn sets through the left
     sr_n = symmetric("n", right=[fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),

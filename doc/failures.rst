@@ -128,8 +128,25 @@ Comparator layout
   has the width of one schematic device, except the bias's 64 um devices, which are eight
   8 um fingers each and give the same vbp within 1 mV.
 - **Dummies tied to vdd failed LVS.** The pair's end dummies, with their gates on vdd and
-  both diffusions on the tail, were extracted as extra pfets. With the gate on the tail
-  as well, every terminal but the well is on one net, and netgen drops them.
+  both diffusions on the tail, were extracted as extra pfets. A dummy is dropped only
+  when every terminal but the well is on one net.
+- **Dummies loaded a source.** Once the pair's sides got their own degenerated sources,
+  both end dummies, tied wholly to the outer group's source, put about 70 fF of gate on
+  sourcep and none on sourcen. The dummies now have their own diffusion, wholly on vdd.
+- **A clock trunk on one side.** A clock trunk placed right of the axis crossed the outn
+  tracks of the trim rows and none of the outp tracks, and the extracted comparator
+  decided the -1.2 mV step wrongly again. Clocks that pass the trim rows now climb on a
+  trunk each side. Two clock trunks of opposite phase 1 um apart coupled 9 fF, which
+  doubled in effect, so clock trunks are now kept apart.
+- **Stacked pairs unequal.** Where a pair's two nets overlap and are stacked, the one on
+  the far track got the longer stubs and trunk, and latchp carried 0.8 fF more than
+  latchn. The nearer slot now goes to the net with more stub metal so far, and mirrored
+  trunks are drawn over the same height (0.2 fF left).
+- **The degeneration resistor cannot be drawn clean.** Magic's contact heads take 0.08 um
+  from each end of a res_high_po's marked body, so a 0.5 um resistor leaves 0.34 um of
+  body against the 0.35 um minimum width. The length Magic reports is the marker's, so
+  the marker cannot be lengthened without failing LVS. This stays open until the
+  resistor is at least 0.51 um long.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

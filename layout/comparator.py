@@ -249,6 +249,15 @@ class Channel:
             low, high = (near, far) if upward else (far, near)
             lower.insert(0, [low])
             upper.append([high])
+        if mirrors and shared and not (loose or central or stacked):
+            # Only pairs that share tracks: the neighbouring channels' edge tracks
+            # shield them, and a supply gets a track only if a device needs it.
+            used = {terminal.net for terminal in terminals}
+            self.tracks = [[net] for net in ("vss", "vdd") if net in used]
+            for entry in shared:
+                self.tracks += [entry, []]
+            self.tracks.pop()
+            return
         supplies = iter([["vss"], ["vdd"]] * 64)
         self.tracks = [next(supplies)]
         if not mirrors:

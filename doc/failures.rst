@@ -113,15 +113,14 @@ Comparator layout
   them, against 0.03 fF for outp. The same 1.2 fF added to the schematic moved the
   preamp outputs 12 mV apart at the latch trip, about 2.3 mV at the input, and the
   recovery bench on the extracted comparator decided -1.2 mV wrongly at every corner.
-  Every channel now has a vss track at its bottom and a vdd track at its top, unpaired
-  nets sit between their own supply tracks, and the clock nets climb on one trunk each
-  side. These figures are from a held-input transient at tt and code 32 that was run
-  while drawing and is not kept in the project.
+  Every channel now has supply tracks at its edges, and beside the mirrored rows every
+  unpaired net sits between supply tracks. These figures are from a held-input
+  transient at tt and code 32 that was run while drawing and is not kept in the project.
 - **Recovery doubled by distant trunks.** The first layout took every climbing net to a
   band of trunks at the block's edge, 30 to 36 um from the devices. The latch nodes
-  carried 35 fF of wire and ran beside the clock trunks, and the recovery at ss_hot was
-  19.9 ns against 10.5 ns on the schematic. The output and latch trunks now sit within
-  7 um of the axis.
+  carried 35 fF of wire and ran beside the clock trunks, and the recovery bench at ss_hot
+  gave 19.9 ns on the extracted comparator against 10.5 ns on the schematic (the netlist
+  with 32 tail units). The output and latch trunks now sit within 7 um of the axis.
 - **Tail current 20 % low from wider fingers.** The 32 tail units were first drawn as
   16 fingers of 4 um. LVS merges them, but the models are binned by width, and the
   4 um fingers mirrored the 2 um bias diode with about 20 % less current. Every finger now
@@ -147,6 +146,12 @@ Comparator layout
   body against the 0.35 um minimum width. The length Magic reports is the marker's, so
   the marker cannot be lengthened without failing LVS. This stays open until the
   resistor is at least 0.51 um long.
+- **Recovery over its limit at ss_hot (open).** With the tail cut to 28 units the
+  schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 6.5 ns: 33 fF on
+  each preamp output, 17 fF on each latch node and 50 fF on the preamp's clock, which
+  its kit-size inverter drives. The extracted comparator takes 23.0 ns. Stripping the
+  extracted wiring group by group showed each group worth 0.6 to 2.4 ns, so no single
+  net holds the answer.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

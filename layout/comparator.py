@@ -204,11 +204,11 @@ STUBS = {}
 
 
 class Channel:
-    """Horizontal met2 tracks between two rows. Every channel is bounded by a vss track
-    below and a vdd track above, so that no net couples into the next channel. The two
-    nets of a mirrored pair share a track where their spans allow. Where they overlap,
-    they are stacked about a common centre between supply tracks, so that each sees the
-    same neighbours. Unpaired nets sit between their own pair of supply tracks."""
+    """Horizontal met2 tracks between two rows, with a supply track at each edge so that
+    no net couples into the next channel. The two nets of a mirrored pair share a track
+    where their spans allow, with an empty slot each side. Where they overlap, they are
+    stacked about a supply track. Beside mirrored rows every other signal track lies
+    between two supply tracks."""
 
     def __init__(self, terminals, trunks, mirrors):
         self.terminals = terminals
@@ -281,6 +281,7 @@ class Channel:
             if net in entry:
                 return self.track_index_y(index)
         raise KeyError(f"net {net} has no track in this channel")
+
 
 def places(trunks, net):
     """A net may climb on one trunk or on a symmetric set of them."""

@@ -149,9 +149,9 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False):
         drawing.square("licon", centre, y, CONTACT)
         drawing.square("mcon", centre, y, CONTACT)
         drawing.box("li1", centre - 0.085, bar_bottom, centre + 0.085, bar_top)
-        drawing.box("met1", centre - 0.115, y - 0.145, centre + 0.115, y + 0.145)
+        drawing.box("met1", centre - 0.115, y - 0.185, centre + 0.115, y + 0.185)
         drawing.box("npc", centre - 0.185, y - 0.185, centre + 0.185, y + 0.185)
-        terminals.append(Terminal(centre, y + 0.145, net, True))
+        terminals.append(Terminal(centre, y + 0.185, net, True))
     return terminals, (x0, y0, right, top)
 
 
@@ -345,9 +345,10 @@ def spec_width(spec):
 
 
 class Row:
-    def __init__(self, kind, items, matched=False):
+    def __init__(self, kind, items, matched=False, joined=()):
         self.kind = kind
         self.items = items          # (x, spec) pairs
+        self.joined = joined        # gate nets whose bars are joined along each half
         self.matched = matched      # mirrored halves, whose channels keep pairs symmetric
         self.boxes = []
 
@@ -372,6 +373,19 @@ class Row:
         if self.kind == "p":
             drawing.box("nwell", min(b[0] for b in self.boxes) - 0.25, y0 - 0.25,
                         max(b[2] for b in self.boxes) + 0.25, y0 + max(height, 0.5) + 0.25)
+
+        # In each half, the gate bars of the joined nets run on as one poly strip, and
+        # only the contact nearest the axis is wired.
+        for net in self.joined:
+            for side in (-1, 1):
+                gates = [t for t in terminals if t.up and t.net == net and t.x * side > 0]
+                if len(gates) < 2:
+                    continue
+                bar_top = gates[0].y - 0.185 + BAR / 2
+                drawing.box("poly", min(t.x for t in gates), bar_top - BAR,
+                            max(t.x for t in gates), bar_top)
+                nearest = min(gates, key=lambda t: abs(t.x))
+                terminals = [t for t in terminals if t not in gates or t is nearest]
         return terminals
 
     def top(self, y0):
@@ -452,7 +466,8 @@ def with_taps(specs, supply, reach=13.0, gap=1.0):
     return result
 
 
-def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0, extra_gap=2.0):
+def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0, extra_gap=2.0,
+              joined=()):
     """Centre devices about x = 0, right-half devices mirrored to the left, then the
     unpaired devices and a tap at each end."""
     supply = "vdd" if kind == "p" else "vss"
@@ -473,7 +488,7 @@ def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0,
         x -= spec_width(spec)
         items.append((snap(x), spec))
         x -= gap
-    return Row(kind, items, matched=True)
+    return Row(kind, items, matched=True, joined=joined)
 
 
 def plain(kind, specs, gap=1.0):
@@ -534,11 +549,12 @@ def preamp_rows():
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
     integration = fet_spec(2.0, 2.0, ["vdd"] * 6, "outn", lvt=True)
     integration_fine = fet_spec(2.0, 1.7, ["vdd", "vdd"], "outn", lvt=True)
-    cascode_row = symmetric("p", right=[cascode, integration, integration_fine])
+    cascode_row = symmetric("p", right=[cascode, integration, integration_fine], joined=("outp", "outn"))
 
     unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)
-    trim_large = symmetric("p", right=[unit(16, 5), unit(16, 5)])   # the 32-unit group in two halves
-    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0)])
+    trim_large = symmetric("p", right=[unit(16, 5), unit(16, 5)], joined=("outp", "outn"))   # 32 units in two halves
+    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0)],
+                           joined=("outp", "outn"))
 
     return [tail_row, source_row, pair_row, cascode_row, trim_large, trim_small]
 

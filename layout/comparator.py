@@ -21,7 +21,7 @@ END = 0.29            # diffusion beyond the outer gate, contact included
 COLUMN = 0.15         # first contact column centre from the diffusion edge
 GAP = 0.28            # diffusion between two gates, contact included
 ENDCAP = 0.13
-BAR_OFFSET = 0.25     # gate bar above the diffusion
+BAR_OFFSET = 0.2      # gate bar above the diffusion
 BAR = 0.33
 
 # TRACKS AND TRUNKS

@@ -246,7 +246,7 @@ class Channel:
         for first, second in stacked:
             near, far = (first, second) if STUBS.get(first, 0) >= STUBS.get(second, 0) else (second, first)
             STUBS[far] = STUBS.get(far, 0) + sum(t.net == far for t in terminals)
-            low, high = (near, far) if upward else (far, near)
+            low, high = far, near
             lower.insert(0, [low])
             upper.append([high])
         if mirrors and shared and not (loose or central or stacked):
@@ -257,11 +257,13 @@ class Channel:
             for entry in shared:
                 self.tracks += [entry, []]
             self.tracks.pop()
+            self.face(upward)
             return
         supplies = iter([["vss"], ["vdd"]] * 64)
         self.tracks = [next(supplies)]
         if not mirrors:
             self.tracks += loose + central + [next(supplies)]
+            self.face(upward)
             return
         for entry in loose + central:
             self.tracks += [entry, next(supplies)]
@@ -269,6 +271,12 @@ class Channel:
             self.tracks += lower + [next(supplies)] + upper + [next(supplies)]
         if shared:
             self.tracks += [track for entry in shared for track in ([], entry)] + [[], next(supplies)]
+        self.face(upward)
+
+    def face(self, upward):
+        """Gates come from below: turn the order so that pairs lie nearest their row."""
+        if upward:
+            self.tracks.reverse()
 
     def height(self):
         return len(self.tracks) * TRACK_PITCH + 0.6

@@ -115,7 +115,7 @@ def fet_width(fingers, length):
     return snap(2 * COLUMN + fingers * (length + GAP))
 
 
-def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False):
+def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contacts=True):
     """Draw a multi-finger FET. columns: the net of each source or drain column, left to
     right. gates: one net for every finger, or (first, last, net) groups of fingers that
     share a gate bar. Returns the terminals and the diffusion box."""
@@ -146,6 +146,8 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False):
         centre = snap((left + finger_right) / 2)
         drawing.box("poly", min(left, centre - 0.165), bar_bottom, max(finger_right, centre + 0.165), bar_top)
         y = (bar_bottom + bar_top) / 2
+        if not contacts:
+            continue
         drawing.square("licon", centre, y, CONTACT)
         drawing.square("mcon", centre, y, CONTACT)
         drawing.box("li1", centre - 0.085, bar_bottom, centre + 0.085, bar_top)
@@ -367,6 +369,13 @@ class Row:
         terminals = []
         height = self.height()
         self.boxes = []
+        nearest = []
+        for net in self.joined:
+            for side in (-1, 1):
+                found = [(x, spec) for x, spec in self.items
+                         if spec.get("gates") == net and (x + spec_width(spec) / 2) * side > 0]
+                if found:
+                    nearest.append(min(found, key=lambda item: abs(item[0] + spec_width(item[1]) / 2)))
         for x, spec in self.items:
             if "tap" in spec:
                 found, box = tap(drawing, x, y0, self.kind, min(max(height, 0.42), 2.0), spec["tap"])
@@ -374,8 +383,9 @@ class Row:
                 found, box = resistor(drawing, x, y0 + 0.65, spec["length"], spec["resistor"],
                                       spec["bar"], up=False)
             else:
+                joined = spec["gates"] in self.joined and (x, spec) not in nearest
                 found, box = fet(drawing, x, y0, self.kind, spec["width"], spec["length"],
-                                 spec["columns"], spec["gates"], spec["lvt"])
+                                 spec["columns"], spec["gates"], spec["lvt"], contacts=not joined)
             terminals += found
             self.boxes.append(box)
         if self.kind == "p":
@@ -386,14 +396,13 @@ class Row:
         # only the contact nearest the axis is wired.
         for net in self.joined:
             for side in (-1, 1):
-                gates = [t for t in terminals if t.up and t.net == net and t.x * side > 0]
-                if len(gates) < 2:
+                found = [(x, spec) for x, spec in self.items
+                         if spec.get("gates") == net and (x + spec_width(spec) / 2) * side > 0]
+                if len(found) < 2:
                     continue
-                bar_top = gates[0].y - 0.185 + BAR / 2
-                drawing.box("poly", min(t.x for t in gates), bar_top - BAR,
-                            max(t.x for t in gates), bar_top)
-                nearest = min(gates, key=lambda t: abs(t.x))
-                terminals = [t for t in terminals if t not in gates or t is nearest]
+                bar_bottom = y0 + found[0][1]["width"] + BAR_OFFSET
+                drawing.box("poly", min(x for x, _ in found) + END, bar_bottom,
+                            max(x + spec_width(spec) for x, spec in found) - END, bar_bottom + BAR)
         return terminals
 
     def top(self, y0):

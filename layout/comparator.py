@@ -115,7 +115,7 @@ def fet_width(fingers, length):
     return snap(2 * COLUMN + fingers * (length + GAP))
 
 
-def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contacts=True):
+def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contacts=True, inner=0):
     """Draw a multi-finger FET. columns: the net of each source or drain column, left to
     right. gates: one net for every finger, or (first, last, net) groups of fingers that
     share a gate bar. Returns the terminals and the diffusion box."""
@@ -144,6 +144,9 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contact
             gate_left = x0 + END + finger * pitch
             drawing.box("poly", gate_left, y0 - ENDCAP, gate_left + length, bar_bottom)
         centre = snap((left + finger_right) / 2)
+        if inner:
+            # contact at the end of the bar that faces the axis (inner = +1 or -1)
+            centre = snap(left + 0.165) if inner > 0 else snap(finger_right - 0.165)
         drawing.box("poly", min(left, centre - 0.165), bar_bottom, max(finger_right, centre + 0.165), bar_top)
         y = (bar_bottom + bar_top) / 2
         if not contacts:
@@ -383,9 +386,11 @@ class Row:
                 found, box = resistor(drawing, x, y0 + 0.65, spec["length"], spec["resistor"],
                                       spec["bar"], up=False)
             else:
-                joined = spec["gates"] in self.joined and (x, spec) not in nearest
+                joined = spec["gates"] in self.joined
+                inner = (1 if x > 0 else -1) if joined else 0
                 found, box = fet(drawing, x, y0, self.kind, spec["width"], spec["length"],
-                                 spec["columns"], spec["gates"], spec["lvt"], contacts=not joined)
+                                 spec["columns"], spec["gates"], spec["lvt"],
+                                 contacts=not joined or (x, spec) in nearest, inner=inner)
             terminals += found
             self.boxes.append(box)
         if self.kind == "p":

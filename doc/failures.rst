@@ -147,11 +147,13 @@ Comparator layout
   the marker cannot be lengthened without failing LVS. This stays open until the
   resistor is at least 0.51 um long.
 - **Recovery over its limit at ss_hot (open).** With the tail cut to 28 units the
-  schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 6.5 ns: 33 fF on
-  each preamp output, 17 fF on each latch node and 50 fF on the preamp's clock, which
-  its kit-size inverter drives. The extracted comparator takes 23.0 ns. Stripping the
-  extracted wiring group by group showed each group worth 0.6 to 2.4 ns, so no single
-  net holds the answer.
+  schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 5 ns: 27 fF on each
+  preamp output, 14 fF on each latch node and 51 fF on the preamp's clock, which its
+  kit-size inverter drives. The extracted comparator takes 22.2 ns. Stripping the
+  extracted wiring group by group showed the latch nodes worth about 3 ns, the outputs
+  about 2 ns and the other groups under 1 ns each, so no single net holds the answer.
+  The outputs' wiring also takes about 12 % off the trim step, which leaves the trim
+  span at ss_cold only 0.04 mV above its 20 mV.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

@@ -150,10 +150,11 @@ Comparator layout
   schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 5 ns: 27 fF on each
   preamp output, 14 fF on each latch node and 51 fF on the preamp's clock, which its
   kit-size inverter drives. The extracted comparator takes 22.2 ns. Stripping the
-  extracted wiring group by group showed the latch nodes worth about 3 ns, the outputs
-  about 2 ns and the other groups under 1 ns each, so no single net holds the answer.
-  The outputs' wiring also takes about 12 % off the trim step, which leaves the trim
-  span at ss_cold only 0.04 mV above its 20 mV.
+  extracted wiring group by group, on an earlier drawing with 17 fF on each latch node
+  and 33 fF on each output, showed the latch nodes worth about 3 ns, the outputs about
+  2 ns and the other groups under 1 ns each, so no single net holds the answer. The
+  outputs' wiring also adds 11 % to C_out, and the trim bench's span at ss_cold falls
+  from 21.8 mV on the schematic to 20.04 mV on the extracted comparator, against 20 mV.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

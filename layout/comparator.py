@@ -590,22 +590,22 @@ def latch_rows():
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
     tail = fet_spec(2.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair], right=[cross_n, output_reset, input_n],
-                            right_extra=[tail], left_extra=clock_n, extra_gap=5.0)
+    strongarm_n = symmetric("n", centre=[pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
     reset_node = fet_spec(0.5, 0.15, ["sn_s", "vdd"], "clk_s")
     input_p = fet_spec(1.0, 0.15, ["reset", "vdd"], "latchp")
     clock_p = [fet_spec(2.0, 0.15, ["vdd", "clk_s"], "clkb_s"), fet_spec(1.0, 0.15, ["vdd", "clkb_s"], "clkc")]
-    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node, input_p], right_extra=clock_p,
-                            extra_gap=5.0)
+    strongarm_p = symmetric("p", right=[cross_p, reset_out, reset_node, input_p])
 
     # SR latch: latchp resets through the right half, latchn sets through the left
-    sr_n = symmetric("n", right=[fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),
+    # The StrongARM's clock inverters sit in the SR latch's rows, which keeps the clock
+    # tracks out of the channels that the latch nodes cross.
+    sr_n = symmetric("n", left_extra=clock_n, right=[fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),
                                  fet_spec(0.65, 0.15, ["qi", "vss"], "qb"),
                                  fet_spec(1.0, 0.15, ["qdummy", "vss"], "qi")])
-    sr_p = symmetric("p", right=[fet_spec(2.0, 0.15, ["mid1", "vdd"], "reset"),
+    sr_p = symmetric("p", right_extra=clock_p, right=[fet_spec(2.0, 0.15, ["mid1", "vdd"], "reset"),
                                  fet_spec(2.0, 0.15, ["qi", "mid1"], "qb"),
                                  fet_spec(2.0, 0.15, ["qdummy", "vdd"], "qi")])
     return [strongarm_n, strongarm_p, sr_n, sr_p]
@@ -622,7 +622,7 @@ TRUNKS = {
     "tail": 0, "dp": -2, "dn": 2, "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,
     "sp_s": -5.5, "sn_s": 5.5,
-    "set": -13, "reset": 13, "qb": -14, "qi": 14, "comp": -15, "qdummy": 15,
+    "set": -13, "reset": 13, "qb": -14, "qi": 14, "comp": -16, "qdummy": 16,
 }
 TRUNKS.update({f"sp{bit}": -30 - (5 - bit) for bit in range(6)})
 TRUNKS.update({f"sn{bit}": 30 + (5 - bit) for bit in range(6)})

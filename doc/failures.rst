@@ -147,9 +147,9 @@ Comparator layout
   the marker cannot be lengthened without failing LVS. This stays open until the
   resistor is at least 0.51 um long.
 - **Recovery over its limit at ss_hot (open).** With the tail cut to 28 units the
-  schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 5 ns: 27 fF on each
-  preamp output, 14 fF on each latch node and 51 fF on the preamp's clock, which its
-  kit-size inverter drives. The extracted comparator takes 22.2 ns. Stripping the
+  schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 5 ns: 26 fF on each
+  preamp output, 13 fF on each latch node and 50 fF on the preamp's clock, which its
+  kit-size inverter drives. The extracted comparator takes 22.1 ns. Stripping the
   extracted wiring group by group, on an earlier drawing with 17 fF on each latch node
   and 33 fF on each output, showed the latch nodes worth about 3 ns, the outputs about
   2 ns and the other groups under 1 ns each, so no single net holds the answer. The

@@ -4,7 +4,7 @@ Wescal start-up calibration and comparator offset before and after trim, one mis
 .include ../spice/controller_cosim.spice
 
 .param vdiff = 0 force = 0 c5 = 1 c4 = 0 c3 = 0 c2 = 0 c1 = 0 c0 = 0
-.param release = 0.2u
+.param release = 0.2u idle_from = 1 idle_to = 2
 
 * SUPPLY, CLOCK AND RESET
 vsupply vdd 0 {vdd}
@@ -34,8 +34,10 @@ xcontroller clki rst_n comp sample track enable strong
 
 * TRIM OVERRIDE
 * Bench logic only. With force high the trim code comes from c5..c0 and the comparator
-* clock runs freely, so that the offset can be searched at any code.
+* clock runs freely, so that the offset can be searched at any code. The window stops the
+* free clock between idle_from and idle_to, as a frame's idle clocks do.
 vforce force_source 0 {force*vdd}
+vwindow window_source 0 pwl(0 {vdd} {idle_from} {vdd} {idle_from+0.2n} 0 {idle_to} 0 {idle_to+0.2n} {vdd})
 vcode5 code5 0 {c5*vdd}
 vcode4 code4 0 {c4*vdd}
 vcode3 code3 0 {c3*vdd}
@@ -47,10 +49,11 @@ vcode0 code0 0 {c0*vdd}
 .model gate_and d_and(rise_delay=20p fall_delay=20p input_load=1f)
 .model gate_or d_or(rise_delay=20p fall_delay=20p input_load=1f)
 .model gate_not d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
-asense [force_source enable trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
-+ [d_force d_enable d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
+asense [force_source window_source enable trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
++ [d_force d_window d_enable d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
 anot d_force d_keep gate_not
-aenable [d_enable d_force] d_enable_applied gate_or
+afree [d_force d_window] d_free gate_and
+aenable [d_enable d_free] d_enable_applied gate_or
 akeep5 [d_trim5 d_keep] d_kept5 gate_and
 akeep4 [d_trim4 d_keep] d_kept4 gate_and
 akeep3 [d_trim3 d_keep] d_kept3 gate_and
@@ -72,13 +75,21 @@ aapply0 [d_kept0 d_forced0] d_applied0 gate_or
 adrive [d_enable_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 d_applied0]
 + [enable_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0] drive
 
+* SIMULATOR SETTINGS
+* Chosen by the study in Convergence studies, section Comparator benches.
+* Every transient in the control block passes the same maximum step.
+.options reltol=1e-4
+
 .save v(vdd) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
+set num_threads=1
+set max_step = 1n
+
 * CONTROLLER'S CALIBRATION
 * The run starts from the operating point, because the chip's reset is held at least
 * 2 us after the supplies settle, long after the bias has started.
-tran 0.1n 3.2u 0 1n
+tran 0.1n 2.9u 0 $max_step
 let supply = v(vdd)
 let last = length(supply) - 1
 let half = supply[last]/2
@@ -125,7 +136,7 @@ foreach code 32 0 63 $found
     set middle = "$&middle"
     alterparam vdiff = $middle
     reset
-    tran 0.1n 44n
+    tran 0.1n 44n 0 $max_step
     let decision = v(comp)
     let final = length(decision) - 1
     if decision[final] > $half
@@ -151,11 +162,59 @@ foreach code 32 0 63 $found
   end
 end
 
+* OFFSET AS USED
+* At the controller's code, the flip is searched again as the converter uses the comparator:
+* the third of three continuous clocks (case 1), and the first evaluation after six idle
+* clocks (case 2: clock 1, the clock stopped from 50 to 425 ns, then clock 8). Six halvings
+* of 3 mV around the single-evaluation flip leave 0.05 mV. A result at a window edge is a miss.
+set misses = 0
+foreach case 1 2
+  if $case = 1
+    alterparam idle_from = 1
+    alterparam idle_to = 2
+    set stop = 169n
+  else
+    alterparam idle_from = 50n
+    alterparam idle_to = 425n
+    set stop = 482n
+  end
+  let low = ($flip_after - 1.5)/1000
+  let high = ($flip_after + 1.5)/1000
+  set low = "$&low"
+  set high = "$&high"
+  repeat 6
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam vdiff = $middle
+    reset
+    tran 0.1n $stop 0 $max_step
+    let decision = v(comp)
+    let final = length(decision) - 1
+    if decision[final] > $half
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  let flip = 1000*($low + $high)/2
+  if abs(flip - $flip_after) > 1.45
+    let more = $misses + 1
+    set misses = "$&more"
+  end
+  if $case = 1
+    set flip_continuous = "$&flip"
+  else
+    set flip_idle = "$&flip"
+  end
+end
+
 * FIGURES
 * A higher code leans the comparator positive, so the flip voltage falls as the code rises,
 * and the untrimmed offset lies inside the range while code 0 flips above zero and code 63 below.
 let offset_before = 0 - ($flip_before)
 let offset_after = 0 - ($flip_after)
+let offset_continuous = 0 - ($flip_continuous)
+let offset_idle = 0 - ($flip_idle)
 let flip_code0 = 0 + ($flip_code0)
 let flip_code63 = 0 + ($flip_code63)
 let margin = flip_code0
@@ -165,6 +224,11 @@ end
 echo "trim_code = $found"
 echo "offset_before_mv = $&offset_before"
 echo "offset_after_mv = $&offset_after"
+echo "as_used_misses = $misses"
+if $misses = 0
+  echo "offset_after_continuous_mv = $&offset_continuous"
+  echo "offset_after_idle_mv = $&offset_idle"
+end
 echo "flip_code0_mv = $&flip_code0"
 echo "flip_code63_mv = $&flip_code63"
 echo "range_margin_mv = $&margin"

@@ -48,10 +48,14 @@ rtrim0 trim_source trim0 500
 xcomparator inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
 
+* SIMULATOR SETTINGS
+* Chosen by the study in Convergence studies, section Comparator benches.
+.options reltol=1e-3
+
 * MEASURES
 * The top-plate difference is read 0.5 ns before each rising clock edge.
 .save v(inp) v(inn) v(comp)
-.tran 0.05n 340n
+.tran 0.05n 340n 0 0.05n
 .meas tran comp_first find v(comp) at=100n
 .meas tran comp_second find v(comp) at=160n
 .meas tran top_before_second find par('v(inp) - v(inn)') at=72n

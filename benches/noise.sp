@@ -9,38 +9,58 @@ Wescal comparator noise: .noise held mid-integration, window from a transient
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* HELD PREAMP
-* The clock pin sits high, so the tail conducts, and noiseless 10 kohm loads to 0.17 V hold
-* the outputs near 0.3 V, about half the latch trip. The loads also set an output pole from
-* which the measurement takes C_out. The 500 ohm input resistors are noiseless too, because
-* the DAC capacitance, not a resistor, drives the comparator.
+* HELD CLOCK
 vclock_held clock_held_source 0 {vdd}
 rclock_held clock_held_source clock_held 500
 venable enable_source 0 {vdd}
 renable enable_source enable 500
 xclock_held clock_held enable clkc_held clki_held vdd vss clock_buffer
 cclki_held clki_held vss 20f $ wire: controller clock pins
+vhigh high_source 0 {vdd}
+rhigh high_source trim_high 500
+vlow low_source 0 0
+rlow low_source trim_low 500
+
+* HELD PREAMP
+* The clock pin sits high, so the tail conducts, and noiseless 10 kohm loads to 0.17 V on the
+* comparator's outp and outn ports hold the outputs near 0.3 V, about half the latch trip.
+* The loads also set an output pole from which the measurement takes C_out. The 500 ohm
+* input resistors are noiseless too, because the DAC capacitance, not a resistor, drives
+* the comparator.
 vpositive_held positive_held_source 0 {vref/2}
 vnoise positive_held_source positive_held_bias dc 0 ac 1
 vnegative_held negative_held_source 0 {vref/2}
 rpositive_held positive_held_bias held_inp 500 noisy=0
 rnegative_held negative_held_source held_inn 500 noisy=0
-vhigh high_source 0 {vdd}
-rhigh high_source trim_high 500
-vlow low_source 0 0
-rlow low_source trim_low 500
-xbias_held held_vbp vdd vss bias
-xpreamp_held held_inp held_inn held_outp held_outn clkc_held held_vbp vdd vss preamp
-xtrim_held held_outp held_outn trim_high trim_low trim_low trim_low trim_low trim_low vdd vss trim_array
-xlatch_held held_outp held_outn clkc_held held_latchp held_latchn vdd vss strongarm
-xsr_held held_latchn held_latchp held_comp vdd vss sr_latch
+xheld held_inp held_inn clkc_held trim_high trim_low trim_low trim_low trim_low trim_low held_comp vdd vss
++ held_outp held_outn held_latchp held_latchn comparator
 chold_comp held_comp vss 30f $ wire: route to the controller bridge
 vhold hold 0 0.17
 rhold_p held_outp hold 10k noisy=0
 rhold_n held_outn hold 10k noisy=0
 
+* HELD LATCH
+* A second comparator with its outp and outn ports driven at the preamp's output level when
+* the latch fires (latch_level, set from the transient), and its latch outputs held 1 kohm
+* below vdd by noiseless loads. The cross-coupled pfets stay off and the latch's input pair
+* integrates, as in the last part of an evaluation. The held preamp's noise goes into the
+* stiff sources, so .noise sees the latch alone.
+.param latch_level = 0.6
+vlatch_positive latch_positive_source 0 {latch_level}
+vlatch_noise latch_positive_source latch_outp dc 0 ac 1
+vlatch_negative latch_outn 0 {latch_level}
+vlatch_inputs latch_inputs_source 0 {vref/2}
+rlatch_inp latch_inputs_source latch_inp 500 noisy=0
+rlatch_inn latch_inputs_source latch_inn 500 noisy=0
+xlatch_held latch_inp latch_inn clkc_held trim_high trim_low trim_low trim_low trim_low trim_low latch_comp vdd vss
++ latch_outp latch_outn latch_latchp latch_latchn comparator
+clatch_comp latch_comp vss 30f $ wire: route to the controller bridge
+rlatch_hold_p latch_latchp vdd 1k noisy=0
+rlatch_hold_n latch_latchn vdd 1k noisy=0
+
 * CLOCKED COMPARATOR
-* The same blocks under a 16 MHz clock give the integration time and the preamp gain.
+* The same comparator under a 16 MHz clock gives the integration time, the preamp gain, the
+* latch level and the latch's own window.
 vclock clock_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 500
 xclock clk enable clkc clki vdd vss clock_buffer
@@ -60,15 +80,21 @@ option noinit
 let t_int = 0
 let gain = 0
 let t_int_ns = 0
+let t_latch_ns = 0
+let latch_level_v = 0
 let difference = vector(2)
 let fire = vector(2)
+let window = vector(2)
+let level = vector(2)
 let signs = vector(2)
 let signs[0] = 1
 let signs[1] = -1
 
-* INTEGRATION TIME AND GAIN
+* INTEGRATION TIME, GAIN AND LATCH WINDOW
 * Two runs at +1 mV and -1 mV. The preamp gain is the change of the output difference at
-* the latch trip over 2 mV, and t_int runs from the second clkc edge to the trip.
+* the latch trip over 2 mV, and t_int runs from the second clkc edge to the trip. The latch
+* window starts when the latch outputs' common mode has fallen 2 % below its precharge. It
+* is the shortest window that can be argued for, so the latch term errs high.
 save v(clkc) v(vdd) v(outp) v(outn) v(latchp) v(latchn)
 let index = 0
 repeat 2
@@ -78,31 +104,47 @@ repeat 2
   alter vnegative dc = $&negative_level
   tran 0.05n 100n
   let half_supply = v(vdd)[0]/2
+  let leave_level = 0.98*v(vdd)[0]
+  let latch_common = (v(latchp) + v(latchn))/2
   meas tran clock_edge when v(clkc)=$&half_supply rise=2
   if index = 0
     meas tran trip when v(latchn)=$&half_supply fall=1 from=$&clock_edge
   else
     meas tran trip when v(latchp)=$&half_supply fall=1 from=$&clock_edge
   end
+  meas tran leave when latch_common=$&leave_level fall=1 from=$&clock_edge
   meas tran output_p find v(outp) at=$&trip
   meas tran output_n find v(outn) at=$&trip
   let difference[index] = output_p - output_n
   let fire[index] = trip - clock_edge
+  let window[index] = trip - leave
+  let level[index] = (output_p + output_n)/2
   let index = index + 1
 end
 let t_int = mean(fire)
 let gain = (difference[0] - difference[1])/2m
 let t_int_ns = t_int*1e9
+let t_latch_ns = mean(window)*1e9
+let latch_level_v = mean(level)
 echo "t_int_ns = $&t_int_ns"
 echo "preamp_gain = $&gain"
+echo "t_latch_ns = $&t_latch_ns"
+echo "latch_level_v = $&latch_level_v"
 
-* NOISE AT THE HELD POINT
+* NOISE AT THE HELD POINTS
+alterparam latch_level = $&latch_level_v
+reset
 save all
 op
 let hold_common_mode = (v(held_outp) + v(held_outn))/2
+let latch_hold_common_mode = (v(latch_latchp) + v(latch_latchn))/2
 echo "held_output_v = $&hold_common_mode"
+echo "held_latch_output_v = $&latch_hold_common_mode"
 noise v(held_outp,held_outn) vnoise dec 20 1k 10g
 setplot previous
 wrdata noise_spectrum.data inoise_spectrum onoise_spectrum
+noise v(latch_latchp,latch_latchn) vlatch_noise dec 20 1k 10g
+setplot previous
+wrdata latch_noise_spectrum.data inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -65,11 +65,15 @@ rtrim0 trim_low_source trim0 500
 xcomparator inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
 
+* SIMULATOR SETTINGS
+* Chosen by the study in Convergence studies, section Comparator benches.
+.options reltol=1e-3
+
 * MEASURES
 * A 1.2 mV decision counts only if comp crosses the other way before clkc falls, so a wrong
 * decision leaves its measure failed and the delay unprinted.
 .save v(clkc) v(comp) v(inp) v(inn)
-.tran 0.05n 292n
+.tran 0.05n 292n 0 0.05n
 .meas tran input_big_positive_mv find par('(v(inp) - v(inn))*1e3') at=72n
 .meas tran input_small_negative_mv find par('(v(inp) - v(inn))*1e3') at=134.5n
 .meas tran input_big_negative_mv find par('(v(inp) - v(inn))*1e3') at=197n

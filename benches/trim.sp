@@ -56,6 +56,10 @@ vunit_off gate_off 0 dc 0.3 ac 1
 xunit_on gate_on vdd vdd trim_array_x1
 xunit_off gate_off vss vdd trim_array_x1
 
+* SIMULATOR SETTINGS
+* Chosen by the study in Convergence studies, section Comparator benches.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 option noinit
@@ -113,7 +117,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 30n
+      tran 0.05n 30n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -149,7 +153,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 30n
+      tran 0.05n 30n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -202,7 +206,7 @@ let negative_level = 0.6 - (offsets[10] + 1.2m)/2
 alter vpositive dc = $&positive_level
 alter vnegative dc = $&negative_level
 save v(comp) v(vdd) v(clkc) v(outp) v(latchn) v(xcomparator.xpreamp.sourcep) v(xcomparator.xpreamp.dp)
-tran 0.05n 116n
+tran 0.05n 116n 0 0.05n
 let half_supply = v(vdd)[0]/2
 let supply_level = v(vdd)[0]
 meas tran clock_edge when v(clkc)=$&half_supply rise=2

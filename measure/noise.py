@@ -11,16 +11,8 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 HOLD_OHMS = 10e3  # rhold_p and rhold_n in benches/noise.sp
 
-# LATCH ESTIMATE
-# The StrongARM input pair integrates onto its own drain nodes (sp, sn) until they fall by
-# about one nfet threshold. Its noise follows the same 4kT(I_D/g_m)/(C*V) form as the preamp,
-# with the node capacitance taken from the device sizes in spice/strongarm.spice.
-LATCH_NODE_FARADS = 5e-15
-LATCH_SWING_VOLTS = 0.45
-LATCH_ID_OVER_GM = 0.06
-GAMMA = 1.0
-
 SPECTRUM_FILE = "noise_spectrum.data"
+LATCH_SPECTRUM_FILE = "latch_noise_spectrum.data"
 DECK = Path("benches/noise.sp")
 
 
@@ -67,14 +59,17 @@ def output_capacitance(frequency, inoise, onoise, hold_ohms=HOLD_OHMS):
     return 1 / (2 * math.pi * hold_ohms * pole)
 
 
-def noise_terms(frequency, inoise, onoise, t_int, gain, kelvin):
+def noise_terms(frequency, inoise, onoise, t_int, gain, kelvin, latch_spectrum, t_latch):
+    """Input-referred terms. The latch's density is referred to its own inputs (the preamp
+    outputs), so its window average is divided by the preamp gain."""
     if gain <= 1:
         raise NoiseError(f"preamp gain {gain} is not above 1")
     c_out = output_capacitance(frequency, inoise, onoise)
     kt = BOLTZMANN * kelvin
     pair = window_noise(frequency, inoise, t_int)
     reset = math.sqrt(2 * kt / c_out) / gain
-    latch = math.sqrt(4 * kt * GAMMA * LATCH_ID_OVER_GM / (LATCH_NODE_FARADS * LATCH_SWING_VOLTS)) / gain
+    latch_frequency, latch_inoise, _ = latch_spectrum
+    latch = window_noise(latch_frequency, latch_inoise, t_latch) / gain
     total = math.sqrt(pair**2 + reset**2 + latch**2)
     if not math.isfinite(total) or total <= 0:
         raise NoiseError(f"noise total {total} is not a positive number")
@@ -112,8 +107,8 @@ def schematic_deck(root, header):
 def run_schematic(root, folder, header):
     deck = folder / "noise_schematic.sp"
     deck.write_text(schematic_deck(root, header))
-    spectrum = folder / SPECTRUM_FILE
-    spectrum.unlink(missing_ok=True)
+    for name in (SPECTRUM_FILE, LATCH_SPECTRUM_FILE):
+        (folder / name).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "noise_schematic.log").write_text(text)
@@ -134,15 +129,18 @@ def main(argv=None):
         else:
             text = (folder / "run.log").read_text()
         t_int = read_log_figure(text, "t_int_ns") * 1e-9
+        t_latch = read_log_figure(text, "t_latch_ns") * 1e-9
         gain = read_log_figure(text, "preamp_gain")
-        terms = noise_terms(*read_spectrum(folder / SPECTRUM_FILE), t_int, gain, kelvin_from_environment())
+        terms = noise_terms(*read_spectrum(folder / SPECTRUM_FILE), t_int, gain, kelvin_from_environment(),
+                            read_spectrum(folder / LATCH_SPECTRUM_FILE), t_latch)
     except (KeyError, OSError, NoiseError) as error:
         print(f"measure.noise: {error}", file=sys.stderr)
         return 1
-    print("Comparator noise is an estimate: .noise at a held point, weighted by the integration window, "
-          "plus reset kT/C and latch terms divided by the preamp gain.")
+    print("Comparator noise is an estimate: .noise at held points of the preamp and of the latch, each "
+          "weighted by its own window, plus reset kT/C; the reset and latch terms are divided by the preamp gain.")
     if arguments.schematic:
         print(f"t_int_ns = {t_int * 1e9:.4g}")
+        print(f"t_latch_ns = {t_latch * 1e9:.4g}")
         print(f"preamp_gain = {gain:.4g}")
     for name, value in terms.items():
         print(f"{name} = {value:.4g}")

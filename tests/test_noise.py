@@ -20,6 +20,12 @@ def write_spectrum(path, frequency, inoise, onoise):
     np.savetxt(path, np.column_stack([frequency, inoise, frequency, onoise]))
 
 
+def latch_spectrum(density=40e-9, points=161):
+    frequency = np.logspace(3, 11, points)
+    inoise = np.full_like(frequency, density)
+    return frequency, inoise, inoise * 3.0
+
+
 # WINDOW
 
 def test_white_density_gives_half_over_t_int():
@@ -60,8 +66,8 @@ def test_missing_pole_fails():
 
 def test_terms_add_in_power_and_scale_with_gain():
     frequency, inoise, onoise = single_pole()
-    low = noise.noise_terms(frequency, inoise, onoise, 10e-9, 5.0, KELVIN)
-    high = noise.noise_terms(frequency, inoise, onoise, 10e-9, 10.0, KELVIN)
+    low = noise.noise_terms(frequency, inoise, onoise, 10e-9, 5.0, KELVIN, latch_spectrum(), 2e-9)
+    high = noise.noise_terms(frequency, inoise, onoise, 10e-9, 10.0, KELVIN, latch_spectrum(), 2e-9)
     assert low["reset_ktc_uv"] == pytest.approx(2 * high["reset_ktc_uv"], rel=1e-6)
     assert low["latch_uv"] == pytest.approx(2 * high["latch_uv"], rel=1e-6)
     assert low["pair_cascode_uv"] == pytest.approx(high["pair_cascode_uv"], rel=1e-6)
@@ -71,10 +77,33 @@ def test_terms_add_in_power_and_scale_with_gain():
     assert low["reset_ktc_uv"] == pytest.approx(reset, rel=0.03)
 
 
+def test_latch_term_is_its_window_average_over_the_gain():
+    frequency, inoise, onoise = single_pole()
+    terms = noise.noise_terms(frequency, inoise, onoise, 10e-9, 4.0, KELVIN, latch_spectrum(40e-9), 2e-9)
+    expected = 40e-9 / math.sqrt(2 * 2e-9) / 4.0 * 1e6
+    assert terms["latch_uv"] == pytest.approx(expected, rel=0.03)
+
+
+def test_latch_term_follows_its_own_window_and_density():
+    frequency, inoise, onoise = single_pole()
+    short = noise.noise_terms(frequency, inoise, onoise, 10e-9, 4.0, KELVIN, latch_spectrum(40e-9), 1e-9)
+    long = noise.noise_terms(frequency, inoise, onoise, 10e-9, 4.0, KELVIN, latch_spectrum(40e-9), 4e-9)
+    quiet = noise.noise_terms(frequency, inoise, onoise, 10e-9, 4.0, KELVIN, latch_spectrum(20e-9), 1e-9)
+    assert short["latch_uv"] / long["latch_uv"] == pytest.approx(2.0, rel=0.03)
+    assert short["latch_uv"] / quiet["latch_uv"] == pytest.approx(2.0, rel=1e-6)
+    assert short["pair_cascode_uv"] == pytest.approx(long["pair_cascode_uv"], rel=1e-9)
+
+
 def test_gain_below_one_fails():
     frequency, inoise, onoise = single_pole()
     with pytest.raises(noise.NoiseError):
-        noise.noise_terms(frequency, inoise, onoise, 10e-9, 0.5, KELVIN)
+        noise.noise_terms(frequency, inoise, onoise, 10e-9, 0.5, KELVIN, latch_spectrum(), 2e-9)
+
+
+def test_nonpositive_latch_window_fails():
+    frequency, inoise, onoise = single_pole()
+    with pytest.raises(noise.NoiseError):
+        noise.noise_terms(frequency, inoise, onoise, 10e-9, 5.0, KELVIN, latch_spectrum(), 0)
 
 
 # INPUTS
@@ -110,6 +139,7 @@ def test_zero_or_nan_density_fails(tmp_path, bad):
 
 def test_log_figure_read_once():
     assert noise.read_log_figure("t_int_ns = 9.1\npreamp_gain = 8.2\n", "t_int_ns") == pytest.approx(9.1)
+    assert noise.read_log_figure("t_int_ns = 9.1\nt_latch_ns = 1.5\n", "t_latch_ns") == pytest.approx(1.5)
     with pytest.raises(noise.NoiseError):
         noise.read_log_figure("preamp_gain = 8.2\n", "t_int_ns")
     with pytest.raises(noise.NoiseError):
@@ -122,12 +152,33 @@ def test_main_fails_without_files(tmp_path, monkeypatch):
     assert noise.main([]) == 1
 
 
+def write_run(folder, log="t_int_ns = 10\nt_latch_ns = 2\npreamp_gain = 8\n"):
+    write_spectrum(folder / noise.SPECTRUM_FILE, *single_pole())
+    write_spectrum(folder / noise.LATCH_SPECTRUM_FILE, *latch_spectrum())
+    (folder / "run.log").write_text(log)
+
+
 def test_main_prints_estimate(tmp_path, monkeypatch, capsys):
-    write_spectrum(tmp_path / noise.SPECTRUM_FILE, *single_pole())
-    (tmp_path / "run.log").write_text("t_int_ns = 10\npreamp_gain = 8\n")
+    write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     assert noise.main([]) == 0
     printed = capsys.readouterr().out
     assert "estimate" in printed
     assert "noise_uv = " in printed
+    assert "latch_uv = " in printed
+
+
+def test_main_fails_without_latch_spectrum(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    (tmp_path / noise.LATCH_SPECTRUM_FILE).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert noise.main([]) == 1
+
+
+def test_main_fails_without_latch_window(tmp_path, monkeypatch):
+    write_run(tmp_path, log="t_int_ns = 10\npreamp_gain = 8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert noise.main([]) == 1

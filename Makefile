@@ -1,4 +1,4 @@
-.PHONY: all demo test clean
+.PHONY: all demo test clean comparator_300
 
 all: rtl
 
@@ -10,6 +10,10 @@ demo: all
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/wescal.toml
+
+comparator_300: all
+	signoff sim signoff/wescal.toml offset --corner ss_hot,ff_cold --samples 300 -j 3 --out build/signoff/comparator_300
+	python3 -m measure.offset_spread build/signoff/comparator_300/spec/offset --samples 300
 
 clean:
 	rm -rf build

@@ -143,3 +143,61 @@ here run in CI at every corner unless the row says otherwise.
        ff_cold while its channel is on. This change to the plan has not yet had a review
        of its own.
      - sampler bench at ss_cold, converter bench at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists device by device and by probing
+the one unmet row in its own mismatch sample. The rows below are the comparator's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Case
+     - Failing case in the first circuit
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Calibration at ss_hot sample 9 stopped on trim code 38 and left -1.96 mV. With a
+       0.1 ns maximum step the same sample stopped on code 40 and left -0.44 mV. At 1 ns
+       and the default reltol the clocked decisions dithered by about 1 mV.
+     - serious
+     - Settings from a convergence study, set once in each deck: reltol 1e-4 and a 1 ns
+       maximum step in every transient of the calibration bench, 0.05 ns and reltol 1e-3
+       in the trim, recovery and kickback benches (Convergence studies, section
+       Comparator benches).
+     - calibration bench at ss_hot and ff_cold, 20 samples each (residual -0.85 to
+       +0.03 mV). Trim, recovery and kickback at every corner.
+   * - D2
+     - The preamp's tail and drains floated in reset and sat lower after a long rest than
+       after 31 ns, which moved the first evaluation's flip by 0.2 to 0.3 mV, and every
+       MSB decision follows six idle clocks.
+     - minor
+     - Three minimum nfets on the preamp's clock inverter ground the tail and both drains
+       (and, through the degeneration resistors, both sources) in reset. In all 40
+       samples the first evaluation after six idle clocks now flips within 0.03 mV of a
+       single evaluation from rest. This costs about 3 ns of recovery at ss_hot.
+     - calibration bench, which prints the residual offset as a single evaluation from
+       rest (the row's figure), as the third of three continuous clocks, and as the first
+       evaluation after six idle clocks, at ss_hot and ff_cold, 20 samples each.
+   * - D7
+     - The noise estimate's latch term was a fixed constant, and the noise bench built the
+       comparator from its leaf cells, which would stay schematic after drawing.
+     - minor
+     - The noise bench holds two instances of the comparator itself through its outp,
+       outn, latchp and latchn ports. The latch term is .noise at the latch's own held
+       point, weighted by its own window from the transient and divided by the preamp
+       gain.
+     - noise and noise_schematic at ss_hot, each term printed.
+   * - T1
+     - The trim step was 0.786 mV at tt against 0.8 mV and the reach 20.27 mV at ss_cold
+       against 20 mV, too close for the wiring that the drawn comparator adds on outp and
+       outn.
+     - serious
+     - Source degeneration of the input pair cuts the step's spread over the corners from
+       1.16 to 1.09, and the tail current and C_out set the step at 0.69 to 0.76 mV and
+       the reach at 21.4 mV or more. Recovery at ss_hot rose to 17.4 ns against 20 ns.
+     - trim bench at tt, ss_hot, ss_cold and ff_cold (step, reach, 2C_unit/C_out, tail
+       current).

@@ -57,6 +57,25 @@ Comparator
   both are lowest cold at 1.62 V. The bias's reference device runs at a quarter of its
   former current density, which steepens the current's fall with temperature, and C_out
   was cut by 1.5 %. The span is now 20.3 mV at ss_cold, with steps of 0.66 to 0.79 mV.
+- **First decision after idle clocks.** While the comparator reset, the preamp's tail and
+  the pair's drains floated and leaked down for microseconds, so the first evaluation after
+  a frame's six idle clocks started from a lower tail than a decision in a continuous run,
+  and its flip moved by 0.2 to 0.3 mV. Three minimum nfets now ground the tail, both drains
+  and, through the degeneration resistors, both sources during reset. Charging the tail
+  from ground costs about 3 ns of decision time at ss_hot (recovery 14.5 to 17.4 ns).
+- **Trim step spread 1.16 times over the corners.** With the drains defined, the step ran
+  from 0.633 mV (ss_cold, average) to 0.766 mV (tt, largest), and no capacitance ratio could hold it inside
+  both 0.76 mV and 21 mV of reach. I_D/g_m of the pair is lowest at the slow corners, where
+  the high resistor corner lowers the bias current, and cold. A 1.4 kohm res_high_po in each
+  source adds I_D*R, which follows V_GS of the bias block's reference device and is largest
+  at exactly those corners, and the spread fell to 1.09. A tail of 28 units and about 20 %
+  more C_out bring the step back to 0.69 to 0.76 mV. A pfet in triode as the degeneration
+  was too strong and too sensitive to the corner, and precharging the tail to vdd with the
+  cascodes off made the preamp much faster but moved the trim step out of range.
+- **C_out from the reset charge.** The trim bench took C_out from the charge that the reset
+  switches dump into vss. Once the tail and drains were grounded in reset too, that charge
+  counted them and C_out read 255 fF instead of about 195 fF. C_out and the tail current
+  now come from a held point through the comparator's outp and outn ports.
 
 DAC and clock
 -------------
@@ -95,11 +114,22 @@ Calibration
   every one of the five votes, yet the latch decided high each time. It decided low at
   code 38, where they were 10.7 mV apart. So in this sample the latch's own offset, seen
   at the preamp outputs, is near 9 mV while the comparator is clocked continuously. That
-  is more than a single evaluation from rest shows, and it is where the search goes next.
+  is more than a single evaluation from rest shows.
+- **The cause was the simulator's accuracy.** With the default reltol (1e-3) and a 1 ns
+  maximum step, the continuously clocked decisions dithered by about 1 mV. The calibration
+  bench now runs every transient with reltol 1e-4 and a 1 ns maximum step, which the study
+  in Convergence studies (section Comparator benches) found converged. On the present
+  circuit, sample 9 at ss_hot stops on code 34 and leaves -0.38 mV, and every one of the
+  40 samples lies within -0.85 and +0.03 mV. The residual leans negative by about half a
+  step, as a search that truncates to one side of the null would leave it.
+- **The as-used searches ran the idle case twice.** The bench first selected its two cases
+  by comparing a loop word with a string in an ngspice ``if``, which is never true, so
+  both searches stopped the clock. The cases are now numbered.
 - **The calibration bench started from zero.** Its calibration began 0.6 us after a
   start with every node at 0 V, while the chip's reset lasts at least 2 us after the
   supplies settle. It now starts from the operating point. Sample 9 at ss_hot was
   unchanged by this.
 - **The calibration bench took 3.4 CPU minutes a sample.** Its transient had no maximum
   step, and each offset search ran three clocks. With a 1 ns maximum step and one
-  evaluation per search step a sample takes 45 to 67 s.
+  evaluation per search step a sample takes 45 to 67 s. With reltol 1e-4 and the two
+  searches as used, it takes 99 to 138 s.

@@ -32,9 +32,11 @@ synthesised to sky130_fd_sc_hd for the power run.
 
 The input is sampled on the bottom plates of two binary-weighted MIM arrays, and the
 arrays are then switched between vref and ground one bit per clock. The comparator's
-first stage is a dynamic integrating preamplifier with a cascoded PMOS input pair. The
-trim array loads its outputs with MOS gate capacitors, and a StrongARM latch and an SR
-latch follow. The top switches (sample) and the bottom-plate input switches (track) are
+first stage is a dynamic integrating preamplifier with a cascoded, source-degenerated
+PMOS input pair, whose tail and drains are grounded while it resets. The trim array loads
+its outputs with MOS gate capacitors, and a StrongARM latch and an SR latch follow. The
+comparator's last four ports (outp, outn, latchp, latchn) are left open in the analog top
+and let the benches hold the comparator itself. The top switches (sample) and the bottom-plate input switches (track) are
 driven apart, so the bottom plates hold DAC code 512 and never see the input during
 reset and calibration.
 
@@ -85,6 +87,7 @@ the open list in signoff/pending, which CI prints.
 |---|---|
 | `make demo` | builds the controller and runs the converter at the typical corner, printing the six codes beside their ideal codes |
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample |
+| `make comparator_300` | the comparator alone over 300 mismatch samples at ss_hot and ff_cold, then the offset's mean and sigma and the smallest distance inside the trim range at each corner |
 
 `make` alone builds the d_cosim library (build/rtl/wescal_cosim.so) and the synthesised
 controller netlist (build/rtl/wescal_controller.spice).
@@ -98,10 +101,11 @@ its tests are in tests/.
 | Bench | Rows | Method |
 |---|---|---|
 | converter | conversion_typical, conversion, calibration_time, bias_startup | supplies ramp from 0 V, reset released 2 us later with a full-scale 500 kHz sine on the input, calibration, then six conversions at code centres from code 0 to 1023 |
-| calibration | offset_in_range, residual_offset | per mismatch sample, offsets at trim codes 32, 0 and 63, the controller's calibration, then the offset at the code it found |
+| calibration | offset_in_range, residual_offset | per mismatch sample, offsets at trim codes 32, 0 and 63, the controller's calibration, then the offset at the code it found, as a single evaluation from rest (the row's figure), as the third of three continuous clocks and as the first evaluation after six idle clocks |
 | trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry |
 | recovery | recovery | 1.2 mV decisions right after 100 mV of the other sign, inputs loaded by the DAC |
-| noise, noise_schematic | noise, noise_schematic | .noise held mid-integration, weighted by the integration window, plus reset kT/C and latch terms (an estimate) |
+| noise, noise_schematic | noise, noise_schematic | .noise at two held points of the comparator itself (preamp mid-integration, latch integrating), each weighted by its own window from a transient, plus reset kT/C (an estimate) |
+| offset | none | untrimmed offset and the flips at codes 0 and 63 by single evaluations, the comparator alone, for `make comparator_300` |
 | power | power | one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
 | dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance |

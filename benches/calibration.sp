@@ -111,43 +111,66 @@ set found = "$&found"
 * OFFSET SEARCHES
 * The offset is the differential input at which the decision flips. Codes 32, 0 and 63
 * come first, then the controller's own code. Each step is one evaluation from rest,
-* read before the clock falls, and eleven halvings leave 0.06 mV. Results are kept in
-* shell variables, because every run starts a new plot and leaves the earlier vectors
-* behind.
+* read before the clock falls. The inputs and the code move by alter, because a reset
+* costs more than the evaluation. Codes 32, 0 and 63 search 120 mV in ten, nine and nine
+* halvings (0.12, 0.23 and 0.23 mV), and the controller's code searches 12 mV around zero
+* in eight halvings (0.05 mV); a residual beyond that window ends at its edge and fails.
+* Results are kept in shell variables, because every run starts a new plot and leaves the
+* earlier vectors behind.
 alterparam force = 1
+reset
+let centre = @vpositive[dc]
+set centre = "$&centre"
 set position = 0
 foreach code 32 0 63 $found
-  let bit5 = floor($code/32) - 2*floor($code/64)
-  let bit4 = floor($code/16) - 2*floor($code/32)
-  let bit3 = floor($code/8) - 2*floor($code/16)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit0 = $code - 2*floor($code/2)
-  alterparam c5 = $&bit5
-  alterparam c4 = $&bit4
-  alterparam c3 = $&bit3
-  alterparam c2 = $&bit2
-  alterparam c1 = $&bit1
-  alterparam c0 = $&bit0
-  set low = -0.06
-  set high = 0.06
-  repeat 11
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alterparam vdiff = $middle
-    reset
-    tran 0.1n 44n 0 $max_step
-    let decision = v(comp)
-    let final = length(decision) - 1
-    if decision[final] > $half
-      set high = $middle
-    else
-      set low = $middle
-    end
-  end
-  let flip = 1000*($low + $high)/2
   let next = $position + 1
   set position = "$&next"
+  let level5 = 2*$half*(floor($code/32) - 2*floor($code/64))
+  let level4 = 2*$half*(floor($code/16) - 2*floor($code/32))
+  let level3 = 2*$half*(floor($code/8) - 2*floor($code/16))
+  let level2 = 2*$half*(floor($code/4) - 2*floor($code/8))
+  let level1 = 2*$half*(floor($code/2) - 2*floor($code/4))
+  let level0 = 2*$half*($code - 2*floor($code/2))
+  alter vcode5 dc = $&level5
+  alter vcode4 dc = $&level4
+  alter vcode3 dc = $&level3
+  alter vcode2 dc = $&level2
+  alter vcode1 dc = $&level1
+  alter vcode0 dc = $&level0
+  if $position = 4
+    set low = -0.006
+    set high = 0.006
+    set halvings = 8
+  else
+    set low = -0.06
+    set high = 0.06
+    set halvings = 9
+  end
+  if $position = 1
+    set halvings = 10
+  end
+  set step = 0
+  repeat 10
+    if $step < $halvings
+      let middle = ($low + $high)/2
+      set middle = "$&middle"
+      let positive_level = $centre + $middle/2
+      let negative_level = $centre - $middle/2
+      alter vpositive dc = $&positive_level
+      alter vnegative dc = $&negative_level
+      tran 0.1n 44n 0 $max_step
+      let decision = v(comp)
+      let final = length(decision) - 1
+      if decision[final] > $half
+        set high = $middle
+      else
+        set low = $middle
+      end
+    end
+    let next = $step + 1
+    set step = "$&next"
+  end
+  let flip = 1000*($low + $high)/2
   if $position = 1
     set flip_before = "$&flip"
   end
@@ -167,6 +190,20 @@ end
 * the third of three continuous clocks (case 1), and the first evaluation after six idle
 * clocks (case 2: clock 1, the clock stopped from 50 to 425 ns, then clock 8). Six halvings
 * of 3 mV around the single-evaluation flip leave 0.05 mV. A result at a window edge is a miss.
+* The idle window is a parameter, so each case takes one reset, which also restores the code
+* from its parameters.
+let bit5 = floor($found/32) - 2*floor($found/64)
+let bit4 = floor($found/16) - 2*floor($found/32)
+let bit3 = floor($found/8) - 2*floor($found/16)
+let bit2 = floor($found/4) - 2*floor($found/8)
+let bit1 = floor($found/2) - 2*floor($found/4)
+let bit0 = $found - 2*floor($found/2)
+alterparam c5 = $&bit5
+alterparam c4 = $&bit4
+alterparam c3 = $&bit3
+alterparam c2 = $&bit2
+alterparam c1 = $&bit1
+alterparam c0 = $&bit0
 set misses = 0
 foreach case 1 2
   if $case = 1
@@ -178,6 +215,7 @@ foreach case 1 2
     alterparam idle_to = 425n
     set stop = 482n
   end
+  reset
   let low = ($flip_after - 1.5)/1000
   let high = ($flip_after + 1.5)/1000
   set low = "$&low"
@@ -185,8 +223,10 @@ foreach case 1 2
   repeat 6
     let middle = ($low + $high)/2
     set middle = "$&middle"
-    alterparam vdiff = $middle
-    reset
+    let positive_level = $centre + $middle/2
+    let negative_level = $centre - $middle/2
+    alter vpositive dc = $&positive_level
+    alter vnegative dc = $&negative_level
     tran 0.1n $stop 0 $max_step
     let decision = v(comp)
     let final = length(decision) - 1

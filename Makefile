@@ -26,7 +26,7 @@ test: all
 	signoff run signoff/wescal.toml
 
 comparator_300: all
-	signoff sim signoff/wescal.toml offset --corner ss_hot,ff_cold --samples 300 -j 3 --out build/signoff/comparator_300
+	signoff sim signoff/wescal.toml offset --corner ss_hot,ff_cold --samples 300 --schematic -j 2 --out build/signoff/comparator_300
 	python3 -m measure.offset_spread build/signoff/comparator_300/spec/offset --samples 300
 
 clean:

@@ -54,10 +54,26 @@ ccomp comp vss 30f $ wire: route to the controller bridge
 set num_threads=1
 
 * OFFSET SEARCHES
-* The calibration bench's single-evaluation searches at codes 32, 0 and 63: one evaluation
-* from rest, read before the clock falls, eleven halvings of 120 mV (0.06 mV).
+* Single evaluations from rest, read before the clock falls, as in the calibration bench.
+* Code 32 searches 80 mV in ten halvings (0.08 mV). Codes 0 and 63 search 24 mV beyond
+* 10 mV from code 32's flip in six halvings (0.38 mV), enough for the range margin. A flip
+* at a window edge counts as a miss. The inputs move by alter, because a reset costs more
+* than the evaluation, and each code change takes one reset.
+let vdd_level = 0
+let half = 0
+let centre = 0
+op
+let vdd_level = v(vdd)
+set half = "$&vdd_level"
+let half = $half/2
+set half = "$&half"
+let centre = @vpositive[dc]
+set centre = "$&centre"
 set position = 0
+set misses = 0
 foreach code 32 0 63
+  let next = $position + 1
+  set position = "$&next"
   let bit5 = floor($code/32) - 2*floor($code/64)
   let bit4 = floor($code/16) - 2*floor($code/32)
   let bit3 = floor($code/8) - 2*floor($code/16)
@@ -70,26 +86,55 @@ foreach code 32 0 63
   alterparam c2 = $&bit2
   alterparam c1 = $&bit1
   alterparam c0 = $&bit0
-  set low = -0.06
-  set high = 0.06
-  repeat 11
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alterparam vdiff = $middle
-    reset
-    tran 0.1n 44n 0 1n
-    let decision = v(comp)
-    let final = length(decision) - 1
-    let half = v(vdd)[0]/2
-    if decision[final] > half
-      set high = $middle
-    else
-      set low = $middle
+  reset
+  if $position = 1
+    set low = -0.04
+    set high = 0.04
+    set halvings = 10
+  end
+  if $position = 2
+    let low = ($flip_code32 + 10)/1000
+    let high = ($flip_code32 + 34)/1000
+    set low = "$&low"
+    set high = "$&high"
+    set halvings = 6
+  end
+  if $position = 3
+    let low = ($flip_code32 - 34)/1000
+    let high = ($flip_code32 - 10)/1000
+    set low = "$&low"
+    set high = "$&high"
+    set halvings = 6
+  end
+  set first = $low
+  set last = $high
+  set step = 0
+  repeat 10
+    if $step < $halvings
+      let middle = ($low + $high)/2
+      set middle = "$&middle"
+      let positive_level = $centre + $middle/2
+      let negative_level = $centre - $middle/2
+      alter vpositive dc = $&positive_level
+      alter vnegative dc = $&negative_level
+      tran 0.1n 44n 0 1n
+      let decision = v(comp)
+      let final = length(decision) - 1
+      if decision[final] > $half
+        set high = $middle
+      else
+        set low = $middle
+      end
     end
+    let next = $step + 1
+    set step = "$&next"
+  end
+  let width = ($last - $first)/2^$halvings
+  if abs($low - $first) < 1.5*width | abs($high - $last) < 1.5*width
+    let more = $misses + 1
+    set misses = "$&more"
   end
   let flip = 1000*($low + $high)/2
-  let next = $position + 1
-  set position = "$&next"
   if $position = 1
     set flip_code32 = "$&flip"
   end
@@ -109,8 +154,11 @@ let margin = flip_code0
 if -flip_code63 < margin
   let margin = -flip_code63
 end
+echo "search_misses = $misses"
 echo "offset_before_mv = $&offset_before"
 echo "flip_code0_mv = $&flip_code0"
 echo "flip_code63_mv = $&flip_code63"
-echo "range_margin_mv = $&margin"
+if $misses = 0
+  echo "range_margin_mv = $&margin"
+end
 .endc

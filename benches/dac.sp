@@ -1,5 +1,6 @@
 * Wescal DAC: both switched arrays, static codes and the worst bit transition
 
+.include ../spice/bootstrap.spice
 .include ../spice/dac_switch.spice
 .include ../spice/cdac.spice
 .include ../spice/top_switch.spice
@@ -53,17 +54,18 @@ Rbit1 bit7_source dacp1 500
 Rbit0 bit7_source dacp0 500
 
 * P SIDE
-Xswitch_p9 bottom_p9 vinp vref track dacp9 vdd 0 dac_switch k=512
-Xswitch_p8 bottom_p8 vinp vref track dacp8 vdd 0 dac_switch k=256
-Xswitch_p7 bottom_p7 vinp vref track dacp7 vdd 0 dac_switch k=128
-Xswitch_p6 bottom_p6 vinp vref track dacp6 vdd 0 dac_switch k=64
-Xswitch_p5 bottom_p5 vinp vref track dacp5 vdd 0 dac_switch k=32
-Xswitch_p4 bottom_p4 vinp vref track dacp4 vdd 0 dac_switch k=16
-Xswitch_p3 bottom_p3 vinp vref track dacp3 vdd 0 dac_switch k=8
-Xswitch_p2 bottom_p2 vinp vref track dacp2 vdd 0 dac_switch k=4
-Xswitch_p1 bottom_p1 vinp vref track dacp1 vdd 0 dac_switch k=2
-Xswitch_p0 bottom_p0 vinp vref track dacp0 vdd 0 dac_switch k=1
-Xswitch_pd bottom_pd vinp vref track 0 vdd 0 dac_switch k=1
+Xbootstrap_p vinp track boost_p track_off_p convert_p vdd 0 bootstrap
+Xswitch_p9 bottom_p9 vinp vref boost_p track_off_p convert_p dacp9 vdd 0 dac_switch k=512
+Xswitch_p8 bottom_p8 vinp vref boost_p track_off_p convert_p dacp8 vdd 0 dac_switch k=256
+Xswitch_p7 bottom_p7 vinp vref boost_p track_off_p convert_p dacp7 vdd 0 dac_switch k=128
+Xswitch_p6 bottom_p6 vinp vref boost_p track_off_p convert_p dacp6 vdd 0 dac_switch k=64
+Xswitch_p5 bottom_p5 vinp vref boost_p track_off_p convert_p dacp5 vdd 0 dac_switch k=32
+Xswitch_p4 bottom_p4 vinp vref boost_p track_off_p convert_p dacp4 vdd 0 dac_switch k=16
+Xswitch_p3 bottom_p3 vinp vref boost_p track_off_p convert_p dacp3 vdd 0 dac_switch k=8
+Xswitch_p2 bottom_p2 vinp vref boost_p track_off_p convert_p dacp2 vdd 0 dac_switch k=4
+Xswitch_p1 bottom_p1 vinp vref boost_p track_off_p convert_p dacp1 vdd 0 dac_switch k=2
+Xswitch_p0 bottom_p0 vinp vref boost_p track_off_p convert_p dacp0 vdd 0 dac_switch k=1
+Xswitch_pd bottom_pd vinp vref boost_p track_off_p convert_p 0 vdd 0 dac_switch k=1
 Xarray_p topp bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 bottom_p0 bottom_pd cdac
 Xtop_p topp vtop sample vdd 0 top_switch
 
@@ -78,17 +80,18 @@ Xinvert3 dacp3 dacn3 vdd 0 dac_bench_inverter
 Xinvert2 dacp2 dacn2 vdd 0 dac_bench_inverter
 Xinvert1 dacp1 dacn1 vdd 0 dac_bench_inverter
 Xinvert0 dacp0 dacn0 vdd 0 dac_bench_inverter
-Xswitch_n9 bottom_n9 vinn vref track dacn9 vdd 0 dac_switch k=512
-Xswitch_n8 bottom_n8 vinn vref track dacn8 vdd 0 dac_switch k=256
-Xswitch_n7 bottom_n7 vinn vref track dacn7 vdd 0 dac_switch k=128
-Xswitch_n6 bottom_n6 vinn vref track dacn6 vdd 0 dac_switch k=64
-Xswitch_n5 bottom_n5 vinn vref track dacn5 vdd 0 dac_switch k=32
-Xswitch_n4 bottom_n4 vinn vref track dacn4 vdd 0 dac_switch k=16
-Xswitch_n3 bottom_n3 vinn vref track dacn3 vdd 0 dac_switch k=8
-Xswitch_n2 bottom_n2 vinn vref track dacn2 vdd 0 dac_switch k=4
-Xswitch_n1 bottom_n1 vinn vref track dacn1 vdd 0 dac_switch k=2
-Xswitch_n0 bottom_n0 vinn vref track dacn0 vdd 0 dac_switch k=1
-Xswitch_nd bottom_nd vinn vref track vdd vdd 0 dac_switch k=1
+Xbootstrap_n vinn track boost_n track_off_n convert_n vdd 0 bootstrap
+Xswitch_n9 bottom_n9 vinn vref boost_n track_off_n convert_n dacn9 vdd 0 dac_switch k=512
+Xswitch_n8 bottom_n8 vinn vref boost_n track_off_n convert_n dacn8 vdd 0 dac_switch k=256
+Xswitch_n7 bottom_n7 vinn vref boost_n track_off_n convert_n dacn7 vdd 0 dac_switch k=128
+Xswitch_n6 bottom_n6 vinn vref boost_n track_off_n convert_n dacn6 vdd 0 dac_switch k=64
+Xswitch_n5 bottom_n5 vinn vref boost_n track_off_n convert_n dacn5 vdd 0 dac_switch k=32
+Xswitch_n4 bottom_n4 vinn vref boost_n track_off_n convert_n dacn4 vdd 0 dac_switch k=16
+Xswitch_n3 bottom_n3 vinn vref boost_n track_off_n convert_n dacn3 vdd 0 dac_switch k=8
+Xswitch_n2 bottom_n2 vinn vref boost_n track_off_n convert_n dacn2 vdd 0 dac_switch k=4
+Xswitch_n1 bottom_n1 vinn vref boost_n track_off_n convert_n dacn1 vdd 0 dac_switch k=2
+Xswitch_n0 bottom_n0 vinn vref boost_n track_off_n convert_n dacn0 vdd 0 dac_switch k=1
+Xswitch_nd bottom_nd vinn vref boost_n track_off_n convert_n vdd vdd 0 dac_switch k=1
 Xarray_n topn bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 bottom_n0 bottom_nd cdac
 Xtop_n topn vtop sample vdd 0 top_switch
 

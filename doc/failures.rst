@@ -72,6 +72,22 @@ DAC and clock
   about 0.9 LSB of charge leaked in through the off top switch. The vss switch now closes
   about 1 ns after the vref switches and is current-limited (-0.24 V, 0.002 LSB). This
   costs settling time, so ss_cold now settles a bit transition in 26.7 ns of about 27.
+- **Bootstrap release tied vin to vss.** Each bit's bootstrap grounded its capacitor's
+  bottom plate while the boosted gate still held the follower on, and the pass device
+  kept the capacitor on the falling gate line, so the capacitor was dragged down through
+  the follower. At ff_cold the input pin fell from 1.2 to 0.51 V at every sample's end.
+  The bottom plate now reaches vin through a transmission gate on ordinary logic levels,
+  which opens before the line is discharged, and the plate is grounded only after that.
+- **Bootstrap bottom plate pulled below ground at track start.** In the first shared
+  bootstrap the bottom plate let go of vss while the line was still charging from the
+  capacitor, and the plate fell to -0.86 V at ff_cold, which turned on every grounded
+  nfet on it, the input gate included. The line's charging current must flow through
+  the grounding device, so it is now 16 um wide and lets go two slow steps after the
+  line starts to rise.
+- **Line discharge fought the boost.** track_on rose one stage before track_off fell, so
+  the capacitor's charge drained through the cascode for that stage. The sequence now
+  holds the discharge off before the boost starts and releases the line before the
+  discharge.
 - **A vss switch gated on the reference level oscillated.** The switch closed, vref
   sagged, the switch opened and vref recovered, over and over. It was dropped.
 - **No bootstrap charge in the first frame.** A DAC bench that started in track never

@@ -28,7 +28,7 @@ XMP2 mid1 b mid2 vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 p
 XMP3 mid2 c vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
 .ends dac_switch_nor3
 
-.subckt dac_switch bot vin vref track bit vdd vss k=1
+.subckt dac_switch bot vin vref boost track_off convert bit vdd vss k=1
 .param scale={k/512}
 .param wtn={max(24*scale, 0.42)}
 .param wtp={max(24*scale, 0.42)}
@@ -36,34 +36,12 @@ XMP3 mid2 c vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd
 .param wrefn={max(32*scale, 0.42)}
 .param wgnd={max(4*scale, 0.42)}
 .param wdrv={max(4*scale, 0.42)}
-.param wboot={max(8*scale, 0.42)}
-.param wside={sqrt(max(400*scale, 25)/2) - 0.15}
 
 * INPUTS
-Xtrack track track_b vdd vss dac_switch_inverter
+* boost, track_off and convert are the side's shared lines from its bootstrap block.
 Xbit bit bit_b vdd vss dac_switch_inverter
 Xbit_buffer bit_b bit_in vdd vss dac_switch_inverter
-
-* HOLD DELAY
-* Long devices slow these two stages, so the bottom plate leaves vin only after the
-* top switch, which sees the same controller edge through two stages, has opened.
-Xdelay1 track_b hold_b vdd vss dac_switch_inverter wn=0.42 wp=0.84 l=0.5
-Xdelay2 hold_b hold vdd vss dac_switch_inverter wn=0.42 wp=0.84 l=0.5
-
-* INPUT GATE CONTROL
-* The gate closes only while neither reference switch is on.
-Xtrack_enable hold ref_on gnd_gate track_pre vdd vss dac_switch_nor3
-Xtrack_predriver track_pre track_pre_b vdd vss dac_switch_inverter wn={max(wdrv/4, 0.42)} wp={max(wdrv/2, 0.84)}
-Xtrack_on_driver track_pre_b track_on vdd vss dac_switch_inverter wn={max(wdrv/2, 0.42)} wp={max(wdrv, 0.84)}
-Xtrack_off_driver track_on track_off vdd vss dac_switch_inverter wn={wdrv} wp={max(2*wdrv, 0.84)}
-
-* REFERENCE ENABLE
-* The bootstrapped gate cannot be sensed with a thin-oxide gate, so the enable waits
-* two more slow stages for it to fall.
-Xsettle1 track_off off_b vdd vss dac_switch_inverter wn=0.42 wp=0.84 l=0.5
-Xsettle2 off_b off_late vdd vss dac_switch_inverter wn=0.42 wp=0.84 l=0.5
-Xenable hold off_late convert_b vdd vss dac_switch_nand2
-Xenable_buffer convert_b convert vdd vss dac_switch_inverter
+Xconvert convert convert_b vdd vss dac_switch_inverter
 
 * VREF SWITCH CONTROL
 Xref_enable convert bit_in gnd_off ref_pre vdd vss dac_switch_nand3
@@ -83,21 +61,6 @@ Xgnd_delay4 gnd_wait3 gnd_wait vdd vss dac_switch_inverter wn=0.42 wp=0.84 l=1
 Xgnd_release gnd_pre gnd_wait gnd_pre_b vdd vss dac_switch_nand2
 Xgnd_driver gnd_pre_b gnd_gate vdd vss dac_switch_inverter wn={max(wdrv/2, 0.42)} wp=0.84 l=0.15
 Xgnd_sense gnd_gate gnd_off vdd vss dac_switch_inverter
-
-* BOOTSTRAP
-* While the gate is open the capacitor is charged to vdd. While it is closed the
-* capacitor sits between vin and the n gate, so the gate keeps a fixed overdrive
-* over the whole input range. No device sees more than vdd across its oxide.
-XCboot boot_top boot_bottom sky130_fd_pr__cap_mim_m3_1 W={wside} L={wside} $ 400 fF at k = 512, about eight times the gate load
-XMcharge boot_top boost vdd boot_top sky130_fd_pr__pfet_01v8 W={wdrv} L=0.15 ad={0.29*wdrv} as={0.29*wdrv} pd={2*(wdrv+0.29)} ps={2*(wdrv+0.29)} $ recharges in the 750 ns hold, n-well on the boosted node
-XMbottom boot_bottom track_off vss vss sky130_fd_pr__nfet_01v8 W={wdrv} L=0.15 ad={0.29*wdrv} as={0.29*wdrv} pd={2*(wdrv+0.29)} ps={2*(wdrv+0.29)} $ grounds the bottom plate while open
-XMconnect boost pass_gate boot_top boot_top sky130_fd_pr__pfet_01v8 W={wboot} L=0.15 ad={0.29*wboot} as={0.29*wboot} pd={2*(wboot+0.29)} ps={2*(wboot+0.29)} $ puts the charged top plate on the gate
-XMfollow boot_bottom boost vin vss sky130_fd_pr__nfet_01v8 W={wboot} L=0.15 ad={0.29*wboot} as={0.29*wboot} pd={2*(wboot+0.29)} ps={2*(wboot+0.29)} $ carries the capacitor to vin
-XMhold pass_gate boost boot_bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the pass gate at vin, kit minimum
-XMstart pass_gate track_on boot_bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the boost, kit minimum
-XMrelease pass_gate track_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the pass gate off while open
-XMcascode boost vdd discharge vss sky130_fd_pr__nfet_01v8 W={wdrv} L=0.15 ad={0.29*wdrv} as={0.29*wdrv} pd={2*(wdrv+0.29)} ps={2*(wdrv+0.29)} $ keeps the boosted gate off the next device
-XMdischarge discharge track_off vss vss sky130_fd_pr__nfet_01v8 W={wdrv} L=0.15 ad={0.29*wdrv} as={0.29*wdrv} pd={2*(wdrv+0.29)} ps={2*(wdrv+0.29)} $ opens the gate
 
 * SWITCHES
 XMtn bot boost vin vss sky130_fd_pr__nfet_01v8_lvt W={wtn} L=0.15 ad={0.29*wtn} as={0.29*wtn} pd={2*(wtn+0.29)} ps={2*(wtn+0.29)} $ bootstrapped, about 40 ohm at k = 512 over 0 to 1.2 V at ss_cold

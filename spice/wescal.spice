@@ -2,6 +2,7 @@
 
 .include clock_buffer.spice
 .include top_bias.spice
+.include bootstrap.spice
 .include dac_switch.spice
 .include cdac.spice
 .include top_switch.spice
@@ -22,17 +23,18 @@ xtop_bias vref vtop strong vdd vss top_bias
 cvref vref vss 200f $ wire, reference bus along both switch rows
 
 * P SIDE
-xswitch_p9 bottom_p9 vinp vref track dacp9 vdd vss dac_switch k=512
-xswitch_p8 bottom_p8 vinp vref track dacp8 vdd vss dac_switch k=256
-xswitch_p7 bottom_p7 vinp vref track dacp7 vdd vss dac_switch k=128
-xswitch_p6 bottom_p6 vinp vref track dacp6 vdd vss dac_switch k=64
-xswitch_p5 bottom_p5 vinp vref track dacp5 vdd vss dac_switch k=32
-xswitch_p4 bottom_p4 vinp vref track dacp4 vdd vss dac_switch k=16
-xswitch_p3 bottom_p3 vinp vref track dacp3 vdd vss dac_switch k=8
-xswitch_p2 bottom_p2 vinp vref track dacp2 vdd vss dac_switch k=4
-xswitch_p1 bottom_p1 vinp vref track dacp1 vdd vss dac_switch k=2
-xswitch_p0 bottom_p0 vinp vref track dacp0 vdd vss dac_switch k=1
-xswitch_pd bottom_pd vinp vref track vss vdd vss dac_switch k=1
+xbootstrap_p vinp track boost_p track_off_p convert_p vdd vss bootstrap
+xswitch_p9 bottom_p9 vinp vref boost_p track_off_p convert_p dacp9 vdd vss dac_switch k=512
+xswitch_p8 bottom_p8 vinp vref boost_p track_off_p convert_p dacp8 vdd vss dac_switch k=256
+xswitch_p7 bottom_p7 vinp vref boost_p track_off_p convert_p dacp7 vdd vss dac_switch k=128
+xswitch_p6 bottom_p6 vinp vref boost_p track_off_p convert_p dacp6 vdd vss dac_switch k=64
+xswitch_p5 bottom_p5 vinp vref boost_p track_off_p convert_p dacp5 vdd vss dac_switch k=32
+xswitch_p4 bottom_p4 vinp vref boost_p track_off_p convert_p dacp4 vdd vss dac_switch k=16
+xswitch_p3 bottom_p3 vinp vref boost_p track_off_p convert_p dacp3 vdd vss dac_switch k=8
+xswitch_p2 bottom_p2 vinp vref boost_p track_off_p convert_p dacp2 vdd vss dac_switch k=4
+xswitch_p1 bottom_p1 vinp vref boost_p track_off_p convert_p dacp1 vdd vss dac_switch k=2
+xswitch_p0 bottom_p0 vinp vref boost_p track_off_p convert_p dacp0 vdd vss dac_switch k=1
+xswitch_pd bottom_pd vinp vref boost_p track_off_p convert_p vss vdd vss dac_switch k=1
 xarray_p topp bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 bottom_p0 bottom_pd cdac
 xtop_p topp vtop sample vdd vss top_switch
 
@@ -49,17 +51,18 @@ xinvert3 dacp3 dacn3 vdd vss wescal_inverter
 xinvert2 dacp2 dacn2 vdd vss wescal_inverter
 xinvert1 dacp1 dacn1 vdd vss wescal_inverter
 xinvert0 dacp0 dacn0 vdd vss wescal_inverter
-xswitch_n9 bottom_n9 vinn vref track dacn9 vdd vss dac_switch k=512
-xswitch_n8 bottom_n8 vinn vref track dacn8 vdd vss dac_switch k=256
-xswitch_n7 bottom_n7 vinn vref track dacn7 vdd vss dac_switch k=128
-xswitch_n6 bottom_n6 vinn vref track dacn6 vdd vss dac_switch k=64
-xswitch_n5 bottom_n5 vinn vref track dacn5 vdd vss dac_switch k=32
-xswitch_n4 bottom_n4 vinn vref track dacn4 vdd vss dac_switch k=16
-xswitch_n3 bottom_n3 vinn vref track dacn3 vdd vss dac_switch k=8
-xswitch_n2 bottom_n2 vinn vref track dacn2 vdd vss dac_switch k=4
-xswitch_n1 bottom_n1 vinn vref track dacn1 vdd vss dac_switch k=2
-xswitch_n0 bottom_n0 vinn vref track dacn0 vdd vss dac_switch k=1
-xswitch_nd bottom_nd vinn vref track vdd vdd vss dac_switch k=1
+xbootstrap_n vinn track boost_n track_off_n convert_n vdd vss bootstrap
+xswitch_n9 bottom_n9 vinn vref boost_n track_off_n convert_n dacn9 vdd vss dac_switch k=512
+xswitch_n8 bottom_n8 vinn vref boost_n track_off_n convert_n dacn8 vdd vss dac_switch k=256
+xswitch_n7 bottom_n7 vinn vref boost_n track_off_n convert_n dacn7 vdd vss dac_switch k=128
+xswitch_n6 bottom_n6 vinn vref boost_n track_off_n convert_n dacn6 vdd vss dac_switch k=64
+xswitch_n5 bottom_n5 vinn vref boost_n track_off_n convert_n dacn5 vdd vss dac_switch k=32
+xswitch_n4 bottom_n4 vinn vref boost_n track_off_n convert_n dacn4 vdd vss dac_switch k=16
+xswitch_n3 bottom_n3 vinn vref boost_n track_off_n convert_n dacn3 vdd vss dac_switch k=8
+xswitch_n2 bottom_n2 vinn vref boost_n track_off_n convert_n dacn2 vdd vss dac_switch k=4
+xswitch_n1 bottom_n1 vinn vref boost_n track_off_n convert_n dacn1 vdd vss dac_switch k=2
+xswitch_n0 bottom_n0 vinn vref boost_n track_off_n convert_n dacn0 vdd vss dac_switch k=1
+xswitch_nd bottom_nd vinn vref boost_n track_off_n convert_n vdd vdd vss dac_switch k=1
 xarray_n topn bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 bottom_n0 bottom_nd cdac
 xtop_n topn vtop sample vdd vss top_switch
 

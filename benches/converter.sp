@@ -69,8 +69,8 @@ cdata0 data0 0 10f
 cvalid data_valid 0 10f
 cdone cal_done 0 10f
 
-.options klu
-.tran 0.2n 11.8u 0 2n uic
+.options klu reltol=1e-4
+.tran 0.2n 11.8u 0 1n uic
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(data_valid) v(track) v(xdut.clkc) v(xdut.xcomparator.vbp)
 + v(positive_source) v(negative_source) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4)
 + v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -51,7 +51,7 @@ cdone cal_done 0 10f
 * MEASUREMENT
 * Conversions run back to back after calibration, so any whole microsecond holds
 * exactly one frame. A run that never finished calibration gives no figure.
-.options klu
+.options klu reltol=1e-4
 .tran 0.2n {window_start+window+0.1u} 0 1n uic
 .save i(vsupply) i(vlogic) i(vreference) v(cal_done)
 .meas tran done_level find v(cal_done) at={window_start}

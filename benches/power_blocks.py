@@ -9,7 +9,6 @@ BLOCKS = {
     "switches_and_bootstraps": ["bootstrap", "dac_switch", "wescal_inverter"],
     "clock_buffer": ["clock_buffer"],
     "top_bias": ["top_bias"],
-    "top_switches": ["top_switch"],
 }
 
 
@@ -69,6 +68,9 @@ def main():
     if result.returncode or "power_uw" not in found:
         print("power_blocks: the run failed, see", out / "run.log", file=sys.stderr)
         return 1
+    # The top switches draw what is left of the analog supply. A fifth 0 V source, on
+    # their branch, stopped ngspice at its first step (timestep too small at 2 ps).
+    found["top_switches_uw"] = float(found["analog_uw"]) - sum(float(found[f"{block}_uw"]) for block in BLOCKS)
     for name, value in found.items():
         print(f"{name} = {float(value):.2f}")
     return 0

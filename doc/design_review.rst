@@ -136,10 +136,50 @@ here run in CI at every corner unless the row says otherwise.
        vin = 0.93 V at ss_cold, where both devices are nearly off (2.5 kohm at 512 units),
        so R7's 30 ohm swing cannot be met at any width.
      - serious
-     - The sampling nfet's gate is bootstrapped (37.8 ohm worst, 4.3 ohm swing at ss_cold).
-       A nfet_01v8_lvt is placed beside the pfet to vref, whose n-well sits on vref, so a
-       sagging reference still switches. No gate-source or gate-drain voltage exceeds
-       vdd, but the bootstrapped gate reaches about 2.9 V against the substrate at
-       ff_cold while its channel is on. This change to the plan has not yet had a review
-       of its own.
-     - sampler bench at ss_cold, converter bench at every corner.
+     - The sampling nfets' gates are bootstrapped, now from one bootstrap per side whose
+       line serves all eleven bits (sampler bench, ss_cold: 37.9 ohm worst, 4.8 ohm swing,
+       0.6 mV of droop over a 250 ns track phase). A nfet_01v8_lvt is placed beside the
+       pfet to vref, whose n-well sits on vref, so a sagging reference still switches.
+       The first text of this row claimed that no gate-source or gate-drain voltage
+       exceeds vdd. That was wrong (finding D4): the first bootstrap put 2.06 to 2.12 V
+       across four devices for 10 to 100 ps at ff_cold, and the boosted node reached about
+       3 V against the substrate. D4 gives the figures of the present circuit. The shared
+       gate line is an architecture change that has not yet had a review of its own.
+     - sampler bench at ss_cold, bootstrap bench at ff_cold, converter bench at every
+       corner.
+   * - D3
+     - At the end of each sample the per-bit bootstrap grounded its capacitor's bottom
+       plate while the boosted gate still held the follower on, so vin was tied to vss.
+       At ff_cold with vin at 1.2 V the pin fell to 0.51 V at every sample's end, and the
+       MSB plate was dragged to 0.86 V about 0.3 ns after the top switch opened.
+     - serious
+     - The capacitor's bottom plate reaches vin through a transmission gate on logic
+       levels, which opens first at the end of a sample. The line is then discharged and
+       the bottom plate grounded together, so the plate never floats and vin never sees
+       vss. What is left on the pin is the sampling switches' own charge as they open:
+       175 mV for 0.2 ns at ff_cold and 88 mV at ss_hot. The first bottom plate moves
+       20 mV 0.60 ns after the top switch has opened at ff_cold, and 1.39 ns at ss_hot.
+     - bootstrap bench (vin_dip_mv, order_margin_ns) at ff_cold and ss_hot, outside CI.
+   * - D4
+     - At ff_cold, tracking 1.2 V, the boosted node reached 2.96 to 3.04 V, so XMtn,
+       XMfollow and XMhold held about 3 V from gate to body and XMcascode's drain
+       junction 3 V to the substrate. For 10 to 100 ps each edge put 2.06 to 2.12 V
+       across four devices. C3 claimed that no device exceeded vdd.
+     - serious
+     - Not closed. In the shared bootstrap the line now reaches 2.94 V at ff_cold, and
+       every device's gate-source, gate-drain and drain-source voltage stays within the
+       capacitor's voltage while the circuit is settled. On the edges, the largest are
+       2.10 V (XMhold, gate to source, at track start), 2.07 V (XMhold and XMconnect,
+       gate to drain) and 2.02 to 2.05 V on nine more pairs, all from rail overshoot of
+       20 to 120 mV on edges. The sampling nfets stay at 1.74 V. Gate to body, 2.94 V
+       appears only on devices whose channel is inverted at the time (the sampling nfets,
+       XMhold), where the oxide carries the gate-to-channel voltage, at most 1.74 V. The
+       kit on this machine gives no oxide limit for the 1.8 V devices, so this rests on
+       device physics, not on a kit document. The largest junction reverse bias is 2.94 V
+       (XMcascode's drain, and the sampling nfets' drains at 1.44 V), against a breakdown
+       voltage of 11.7 V for the n+ to p-well junction of nfet_01v8 in the SKY130
+       combined device models (diode models, "NPlus to Pwell normal
+       sky130_fd_pr__nfet_01v8 VT Diode Model"). The pfets on the boosted node sit in an
+       n-well on boot_top, so their junctions see at most 2.04 V.
+     - bootstrap bench at ff_cold (every device's gate-source, gate-drain, drain-source,
+       gate-body and junction maximum), outside CI.

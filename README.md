@@ -31,7 +31,8 @@ synthesised to sky130_fd_sc_hd for the power run.
 ```
 
 The input is sampled on the bottom plates of two binary-weighted MIM arrays, and the
-arrays are then switched between vref and ground one bit per clock. The comparator's
+arrays are then switched between vref and ground one bit per clock. One bootstrap per
+side drives the gates of all eleven sampling switches on that side. The comparator's
 first stage is a dynamic integrating preamplifier with a cascoded PMOS input pair. The
 trim array loads its outputs with MOS gate capacitors, and a StrongARM latch and an SR
 latch follow. The top switches (sample) and the bottom-plate input switches (track) are
@@ -41,7 +42,7 @@ reset and calibration.
 | Block | File |
 |---|---|
 | Analog top | spice/wescal.spice |
-| Clock buffer, DAC switch, DAC array, top switch, top-plate bias | spice/clock_buffer.spice, spice/dac_switch.spice, spice/cdac.spice, spice/top_switch.spice, spice/top_bias.spice |
+| Clock buffer, bootstrap, DAC switch, DAC array, top switch, top-plate bias | spice/clock_buffer.spice, spice/bootstrap.spice, spice/dac_switch.spice, spice/cdac.spice, spice/top_switch.spice, spice/top_bias.spice |
 | Comparator (bias, preamp, trim array, StrongARM, SR latch) | spice/comparator.spice and its five leaf files |
 | Controller | rtl/wescal_controller.sv |
 | d_cosim wrapper and bridges | rtl/wescal_cosim.sv, spice/controller_cosim.spice |
@@ -104,7 +105,8 @@ its tests are in tests/.
 | noise, noise_schematic | noise, noise_schematic | .noise held mid-integration, weighted by the integration window, plus reset kT/C and latch terms (an estimate) |
 | power | power | one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
-| dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance |
+| dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
+| bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |
 
 doc/design_review.rst keeps the review findings and the runs that cover them, and
 doc/failures.rst keeps the design failures met so far.

@@ -97,10 +97,10 @@ no mismatch sample. CPU minutes are user time of the ngspice process.
      - 20.2
    * - converter
      - ff_cold
-     - FFCOLD
+     - codes as at tt (error 0 LSB), 41 clocks, start-up 0.24325 us, trim code 31
      - not run
      -
-     - FFCOLDCPU
+     - 21.1
    * - power
      - tt
      - 74.17 uW (vdd 39.95, controller 14.84, vref 19.37)
@@ -117,11 +117,12 @@ the default reltol (49 dB).
 Cost in CI
 ~~~~~~~~~~
 
-The converter now takes 17 to 20 CPU minutes a corner at converged settings, against 16
+The converter now takes 17 to 21 CPU minutes a corner at converged settings, against 16
 to 19 for the first converter at unconverged ones, and the power bench 29 minutes. Both
 miss the aims of about 10 and 20 minutes. At these settings the run takes about 2.6
 times as many steps as at 2 ns and the default reltol, and sharing the bootstrap took
 45 % off the cost of each step. The next saving is in the dac_switch's vss delay chains
 and input inverters, which hold about 400 of the remaining 1390 transistors and could be
-shared per side like the bootstrap. No single run takes longer than 30 minutes of wall
-time on one thread.
+shared per side like the bootstrap. On one thread the power run takes 29.5 minutes of
+wall time and the converter at ff_cold 21.2, both over the 20 minutes that a single
+run may take.

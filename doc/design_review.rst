@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed by reading only, before any circuit existed. Each finding below
 came with a failing case, and the plan was changed before design work started. A second
-reading of the plan found two more cases (C1 and C2). The last column names the bench or
-run that covers each finding now, or the later part that will carry it. Benches named
-here run in CI at every corner unless the row says otherwise.
+reading of the plan found two more cases (C1 and C2), and the review of the first
+circuit found D1 to D8, of which the rows below keep those addressed with the DAC. The
+last column names the bench or run that covers each finding now, or the later part that
+will carry it. Benches named here run in CI at every corner unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +130,9 @@ here run in CI at every corner unless the row says otherwise.
        switch now closes about 1 ns after the vref switches and is current-limited, which
        keeps the plate at -0.24 V (tt) to -0.27 V (ff_cold) and the leaked charge near
        0.002 LSB. This is still below the -0.2 V that the case asks for, so it stays on
-       the open list. A reservoir on vref was not tried.
+       the open list. A reservoir on vref was not tried, and the charge lost at every
+       corner (fast and hot at 1.62 V included) has not been run on the shared
+       bootstrap.
      - converter bench with both end codes (0 and 1023). The sag runs were scratch decks
        at tt, ss_hot and ff_cold, outside CI.
    * - C3
@@ -170,8 +174,9 @@ here run in CI at every corner unless the row says otherwise.
        every device's gate-source, gate-drain and drain-source voltage stays within the
        capacitor's voltage while the circuit is settled. On the edges, the largest are
        2.10 V (XMhold, gate to source, at track start), 2.07 V (XMhold and XMconnect,
-       gate to drain) and 2.02 to 2.05 V on nine more pairs, all from rail overshoot of
-       20 to 120 mV on edges. The sampling nfets stay at 1.74 V. Gate to body, 2.94 V
+       gate to drain) and 2.005 to 2.04 V on sixteen more pairs, all from overshoot of
+       the logic levels and the line by 20 to 120 mV beyond the rails on edges. How long
+       each lasts is not measured yet. The sampling nfets stay at 1.74 V. Gate to body, 2.94 V
        appears only on devices whose channel is inverted at the time (the sampling nfets,
        XMhold), where the oxide carries the gate-to-channel voltage, at most 1.74 V. The
        kit on this machine gives no oxide limit for the 1.8 V devices, so this rests on
@@ -183,3 +188,34 @@ here run in CI at every corner unless the row says otherwise.
        n-well on boot_top, so their junctions see at most 2.04 V.
      - bootstrap bench at ff_cold (every device's gate-source, gate-drain, drain-source,
        gate-body and junction maximum), outside CI.
+   * - D5
+     - Power was 79.0 uW at tt against 80 uW for one frame of code 341, with the analog
+       blocks at 44.6 uW against about 29 uW planned, before layout adds wiring. Code 0
+       draws 1.4 pJ more from the reference than code 341.
+     - serious
+     - Not closed. The shared bootstrap brought the total to 74.2 uW (vdd 40.0 uW,
+       controller 14.8 uW, vref 19.4 uW), which misses the 72 uW aimed for on the
+       schematic. Power by block and the choice of code are in the power notes. The run
+       over eight codes is not built.
+     - power bench at tt in CI; ``make power-blocks`` for the split by block.
+   * - D6
+     - CI took 32 minutes on 8 cores and 140 to 146 CPU minutes before convergence,
+       with the converter at 16 to 19 CPU minutes a corner.
+     - serious
+     - One bootstrapped gate line per side took 45 % off the cost of each time step.
+       At converged settings the converter now takes 17 to 21 CPU minutes a corner and
+       the power bench 29, against aims of 10 and 20, so CI costs about as much as
+       before but its figures are now converged. The converter and power runs come
+       first in the locked rows, so they start first.
+     - converter and power runs at every corner, CPU minutes in the convergence notes.
+       The whole CI has not been timed again.
+   * - D8
+     - A near-Nyquist full-scale sine on transistors at ss_cold fitted to 1.24 LSB rms
+       (about 49 dB) at the converter bench's old settings, and to 0.28 LSB rms (62 dB)
+       at reltol 1e-4 with a 1 ns step. The six static codes in CI did not show it.
+     - serious
+     - The converter and power benches run at reltol 1e-4 with a 1 ns step, which the
+       study confirmed at tt. ``make sine`` converts a 437.5 kHz sine at 99 % of full
+       scale for sixteen frames at tt and ss_cold and fits it (measure.sine, with its
+       tests), but it has not been run yet.
+     - ``make sine``, outside CI, not run.

@@ -35,7 +35,9 @@ def sensed(deck):
     measures = []
     for block in BLOCKS:
         measures.append(f".meas tran {block}_charge integ i(v.xdut.vsense_{block}) from={{window_start}} to={{window_start+window}}")
-        measures.append(f".meas tran {block}_uw param='-{block}_charge*vdd/window*1e6'")
+        # The sense source's current runs from vdd into the block, so its sign is the
+        # opposite of the supply source's.
+        measures.append(f".meas tran {block}_uw param='{block}_charge*vdd/window*1e6'")
     deck = deck[:start] + top + deck[stop:]
     deck = deck.replace(".save i(vsupply)", ".save " + " ".join(f"i(v.xdut.vsense_{block})" for block in BLOCKS) + " i(vsupply)")
     end = deck.rindex(".end")

@@ -1,0 +1,75 @@
+Power
+=====
+
+Wescal draws from two pins: vdd, which feeds every analog block and the controller, and
+vref, which charges the DAC arrays. The power bench converts one frame of code 341 at
+1 MS/s after calibration, with the controller as its synthesised sky130_fd_sc_hd
+netlist on its own supply source, and integrates each source's charge over one
+microsecond.
+
+Power by block
+--------------
+
+The table is from the power bench at tt on the schematic, commit 1fb6d02 (one
+bootstrap per side), at the bench's settings (reltol 1e-4, 1 ns maximum step), one run
+of 29.0 CPU minutes. The split of the analog supply comes from benches/power_blocks.py
+(``make power-blocks``), which reran the same deck with a 0 V sense source in the
+supply branches of a copy of the analog top (39.4 CPU minutes, 74.21 uW in all). The
+top switches' share is what is left of the vdd pin's 39.94 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+     - Plan (uW)
+   * - comparator, with its bias
+     - 22.98
+     - 15
+   * - DAC switch logic and bootstraps
+     - 12.76
+     - 6
+   * - clock buffer
+     - 4.09
+     - 6
+   * - top_bias (from vdd)
+     - 0.00
+     - 0
+   * - top switches
+     - 0.11
+     -
+   * - controller
+     - 14.84
+     - 15
+   * - reference (vref pin)
+     - 19.37
+     - 20.6
+   * - total
+     - 74.17
+     - 64
+
+The limit is the specification's 80 uW. The first circuit drew 79.0 uW in the same bench
+(analog blocks 44.6 uW, controller 15.0 uW, reference 19.4 uW). Sharing the bootstrap
+removed 4.6 uW from the analog supply, and the total is now 74.2 uW. The aim of 72 uW on
+the schematic, which leaves room for the wiring that layout adds, is not reached yet.
+
+The comparator draws 8 uW more than planned and the DAC switch logic with the
+bootstraps 6.8 uW more. In the switch row the shared lines (the boosted line, the helper
+pfets' gate line and the reference enable, each about 0.2 pF) and the bootstrap
+capacitor's recharge cost about 5 uW together by charge arithmetic, and each dac_switch's slow vss delay
+chain (four long inverters) switches once a frame. The next savings are a release that
+keeps the bootstrap capacitor's charge (its top plate now falls from 1.98 to about
+1.75 V at each release and is recharged from vdd) and a vss delay shared per side.
+
+Which code the bench converts
+-----------------------------
+
+Only the reference's share depends on the code, because every other block does the same
+work in every frame. By charge arithmetic for this array the reference delivers 18.4 pJ
+for code 341, 19.8 pJ for code 0 (the worst code) and 15.3 pJ on average over a
+full-scale sine, so the frame that the bench converts draws 3.1 uW more than a sine's
+mean and 1.4 uW less than the worst code. The bench measured 19.4 uW from vref for code
+341, which includes the top_bias weak path and the reference's 500 ohm source loss.
+
+A run over eight or more codes, outside CI, that would show this on transistors has not
+been built or run yet.

@@ -130,11 +130,14 @@ otherwise.
        switch now closes about 1 ns after the vref switches and is current-limited, which
        keeps the plate at -0.24 V (tt) to -0.27 V (ff_cold) and the leaked charge near
        0.002 LSB. This is still below the -0.2 V that the case asks for, so it stays on
-       the open list. A reservoir on vref was not tried, and the charge lost at every
-       corner (fast and hot at 1.62 V included) has not been run on the shared
-       bootstrap.
-     - converter bench with both end codes (0 and 1023). The sag runs were scratch decks
-       at tt, ss_hot and ff_cold, outside CI.
+       the open list. A reservoir on vref was not tried. On the shared bootstrap the sag
+       bench, converting code 0 with every trial bit set and cleared in turn, puts the
+       lowest top plate at -0.234 V (tt), -0.192 V (ss_hot), -0.236 V (ss_cold), -0.262 V
+       (ff_cold) and -0.194 V (ff, 1.62 V, 85 C). The charge lost through the off top
+       switch at those corners has not been separated from the switch's junction
+       capacitance yet, so no figure is given for it.
+     - converter bench with both end codes (0 and 1023), and the sag bench at five
+       corners outside CI.
    * - C3
      - A plain transmission gate of nfet_01v8_lvt and pfet_01v8 has a dead zone near
        vin = 0.93 V at ss_cold, where both devices are nearly off (2.5 kohm at 512 units),

@@ -53,13 +53,14 @@ The limit is the specification's 80 uW. The first circuit drew 79.0 uW in the sa
 removed 4.6 uW from the analog supply, and the total is now 74.2 uW. The aim of 72 uW on
 the schematic, which leaves room for the wiring that layout adds, is not reached yet.
 
-The comparator draws 8 uW more than planned and the DAC switch logic with the
-bootstraps 6.8 uW more. In the switch row the shared lines (the boosted line, the helper
-pfets' gate line and the reference enable, each about 0.2 pF) and the bootstrap
-capacitor's recharge cost about 5 uW together by charge arithmetic, and each dac_switch's slow vss delay
-chain (four long inverters) switches once a frame. The next savings are a release that
-keeps the bootstrap capacitor's charge (its top plate now falls from 1.98 to about
-1.75 V at each release and is recharged from vdd) and a vss delay shared per side.
+The comparator draws 8 uW more than planned and the DAC switch logic with the bootstraps
+6.8 uW more. In the switch row the shared lines (the boosted line, the helper pfets'
+gate line and the reference enable, 0.1 to 0.2 pF each) and the bootstrap capacitor's
+recharge cost about 5 uW together by charge arithmetic, and each dac_switch's slow vss
+delay chain (four long inverters) switches once a frame. The next savings are a release
+that keeps the bootstrap capacitor's charge (in the bootstrap bench at ff_cold its top
+plate falls from 1.98 to about 1.75 V at each release and is recharged from vdd) and a
+vss delay shared per side.
 
 Which code the bench converts
 -----------------------------

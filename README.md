@@ -86,6 +86,8 @@ the open list in signoff/pending, which CI prints.
 |---|---|
 | `make demo` | builds the controller and runs the converter at the typical corner, printing the six codes beside their ideal codes |
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample |
+| `make sine` | the transistor sine run at tt and ss_cold, outside CI |
+| `make power-blocks` | the power bench at tt, then its split by block from a copy of the deck with sense sources |
 
 `make` alone builds the d_cosim library (build/rtl/wescal_cosim.so) and the synthesised
 controller netlist (build/rtl/wescal_controller.spice).
@@ -107,6 +109,8 @@ its tests are in tests/.
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
 | dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
 | bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |
+| sag | none | lowest top plate while converting code 0, each trial bit set and cleared in turn |
+| sine | none | sixteen frames of a 437.5 kHz sine at 99 % of full scale, fitted for residual and SNDR (`make sine`, outside CI) |
 
 doc/design_review.rst keeps the review findings and the runs that cover them, and
 doc/failures.rst keeps the design failures met so far.

@@ -112,7 +112,8 @@ At tt the converter's figures hold at the tighter settings, so the settings are
 converged there. The tighter runs cost 2.3 times as much, so they were not repeated at
 the other corners in the time available. Note that the known case of D8, a near-Nyquist
 sine at ss_cold, converged at exactly these settings (62 dB) and not at a 2 ns step with
-the default reltol (49 dB).
+the default reltol (49 dB). On the shared bootstrap the same sine at tt, ``make sine``,
+fits to 0.27 LSB rms (62.3 dB over sixteen frames).
 
 Cost in CI
 ~~~~~~~~~~

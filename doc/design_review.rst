@@ -219,6 +219,8 @@ otherwise.
      - serious
      - The converter and power benches run at reltol 1e-4 with a 1 ns step, which the
        study confirmed at tt. ``make sine`` converts a 437.5 kHz sine at 99 % of full
-       scale for sixteen frames at tt and ss_cold and fits it (measure.sine, with its
-       tests), but it has not been run yet.
-     - ``make sine``, outside CI, not run.
+       scale for sixteen frames after calibration and fits it (measure.sine). At tt,
+       commit d303d8e, the residual is 0.27 LSB rms and 0.42 LSB worst, 62.3 dB, and
+       the effective sampling instant lies 5.68 ns after the controller's track edge
+       (40.6 CPU minutes). The ss_cold run was started and stopped unfinished.
+     - ``make sine``, outside CI, run at tt only.

@@ -104,12 +104,13 @@ no mismatch sample. CPU minutes are user time of the ngspice process.
    * - power
      - tt
      - 74.17 uW (vdd 39.95, controller 14.84, vref 19.37)
-     - POWERTIGHT
-     - POWERDIFF
-     - 29.0 and POWERTIGHTCPU
+     - stopped unfinished after 68 CPU minutes
+     -
+     - 29.0
 
 At tt the converter's figures hold at the tighter settings, so the settings are
-converged there. The tighter runs cost 2.3 times as much, so they were not repeated at
+converged there. The power bench's tighter run did not finish in the time available,
+so its settings are not yet shown to be converged. The tighter runs cost 2.3 times as much, so they were not repeated at
 the other corners in the time available. Note that the known case of D8, a near-Nyquist
 sine at ss_cold, converged at exactly these settings (62 dB) and not at a 2 ns step with
 the default reltol (49 dB). On the shared bootstrap the same sine at tt, ``make sine``,

@@ -1,4 +1,4 @@
-.PHONY: all demo test clean layout picture comparator_300
+.PHONY: all demo test clean layout picture comparator_300 sine power-blocks
 .DELETE_ON_ERROR:
 
 all: rtl layout
@@ -25,9 +25,20 @@ test: all
 	python3 -m pytest -q tests
 	signoff run signoff/wescal.toml
 
+# LONG RUNS OUTSIDE CI
 comparator_300: all
 	signoff sim signoff/wescal.toml offset --corner ss_hot,ff_cold --samples 300 --schematic -j 2 --out build/signoff/comparator_300
 	python3 -m measure.offset_spread build/signoff/comparator_300/spec/offset --samples 300
+
+sine: all
+	signoff sim signoff/wescal.toml sine --corner tt --out build/signoff/sine_tt -j 1
+	signoff sim signoff/wescal.toml sine --corner ss_cold --out build/signoff/sine_ss_cold -j 1
+
+# The 0 V sense sources exist only in the copy of the deck that power_blocks.py runs.
+power-blocks: all
+	signoff sim signoff/wescal.toml power --corner tt --out build/signoff/power_blocks -j 1
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/power_blocks/spice OMP_NUM_THREADS=1 \
+		python3 benches/power_blocks.py build/signoff/power_blocks/spec/power/tt
 
 clean:
 	rm -rf build

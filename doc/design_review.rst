@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed by reading only, before any circuit existed. Each finding below
 came with a failing case, and the plan was changed before design work started. A second
-reading of the plan found two more cases (C1 and C2). The last column names the bench or
-run that covers each finding now, or the later part that will carry it. Benches named
-here run in CI at every corner unless the row says otherwise.
+reading of the plan found two more cases (C1 and C2), and the review of the first
+circuit found D1 to D8, of which the rows below keep those addressed with the DAC. The
+last column names the bench or run that covers each finding now, or the later part that
+will carry it. Benches named here run in CI at every corner unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -128,27 +130,36 @@ here run in CI at every corner unless the row says otherwise.
        switch now closes about 1 ns after the vref switches and is current-limited, which
        keeps the plate at -0.24 V (tt) to -0.27 V (ff_cold) and the leaked charge near
        0.002 LSB. This is still below the -0.2 V that the case asks for, so it stays on
-       the open list. A reservoir on vref was not tried.
-     - converter bench with both end codes (0 and 1023). The sag runs were scratch decks
-       at tt, ss_hot and ff_cold, outside CI.
+       the open list. A reservoir on vref was not tried. On the shared bootstrap the sag
+       bench, converting code 0 with every trial bit set and cleared in turn, puts the
+       lowest top plate at -0.234 V (tt), -0.192 V (ss_hot), -0.236 V (ss_cold), -0.262 V
+       (ff_cold) and -0.194 V (ff, 1.62 V, 85 C). The charge lost through the off top
+       switch at those corners has not been separated from the switch's junction
+       capacitance yet, so no figure is given for it.
+     - converter bench with both end codes (0 and 1023), and the sag bench at five
+       corners outside CI.
    * - C3
      - A plain transmission gate of nfet_01v8_lvt and pfet_01v8 has a dead zone near
        vin = 0.93 V at ss_cold, where both devices are nearly off (2.5 kohm at 512 units),
        so R7's 30 ohm swing cannot be met at any width.
      - serious
-     - The sampling nfet's gate is bootstrapped (37.8 ohm worst, 4.3 ohm swing at ss_cold).
-       A nfet_01v8_lvt is placed beside the pfet to vref, whose n-well sits on vref, so a
-       sagging reference still switches. No gate-source or gate-drain voltage exceeds
-       vdd, but the bootstrapped gate reaches about 2.9 V against the substrate at
-       ff_cold while its channel is on. This change to the plan has not yet had a review
-       of its own.
-     - sampler bench at ss_cold, converter bench at every corner.
+     - The sampling nfets' gates are bootstrapped, now from one bootstrap per side whose
+       line serves all eleven bits (sampler bench, ss_cold: 37.9 ohm worst, 4.8 ohm swing,
+       0.6 mV of droop over a 250 ns track phase). A nfet_01v8_lvt is placed beside the
+       pfet to vref, whose n-well sits on vref, so a sagging reference still switches.
+       The first text of this row claimed that no gate-source or gate-drain voltage
+       exceeds vdd. That was wrong (finding D4): the first bootstrap put 2.06 to 2.12 V
+       across four devices for 10 to 100 ps at ff_cold, and the boosted node reached about
+       3 V against the substrate. D4 gives the figures of the present circuit. The shared
+       gate line is an architecture change that has not yet had a review of its own.
+     - sampler bench at ss_cold, bootstrap bench at ff_cold, converter bench at every
+       corner.
 
 Review of the first circuit
 ---------------------------
 
 The first circuit was reviewed by reading its netlists device by device and by probing
-the one unmet row in its own mismatch sample. The rows below are the comparator's.
+the one unmet row in its own mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +193,64 @@ the one unmet row in its own mismatch sample. The rows below are the comparator'
      - calibration bench, which prints the residual offset as a single evaluation from
        rest (the row's figure), as the third of three continuous clocks, and as the first
        evaluation after six idle clocks, at ss_hot and ff_cold, 20 samples each.
+   * - D3
+     - At the end of each sample the per-bit bootstrap grounded its capacitor's bottom
+       plate while the boosted gate still held the follower on, so vin was tied to vss.
+       At ff_cold with vin at 1.2 V the pin fell to 0.51 V at every sample's end, and the
+       MSB plate was dragged to 0.86 V about 0.3 ns after the top switch opened.
+     - serious
+     - The capacitor's bottom plate reaches vin through a transmission gate on logic
+       levels, which opens first at the end of a sample. The line is then discharged and
+       the bottom plate grounded together, so the plate never floats and vin never sees
+       vss. What is left on the pin is the sampling switches' own charge as they open:
+       175 mV for 0.2 ns at ff_cold and 88 mV at ss_hot. The first bottom plate moves
+       20 mV 0.60 ns after the top switch has opened at ff_cold, and 1.39 ns at ss_hot.
+     - bootstrap bench (vin_dip_mv, order_margin_ns) at ff_cold and ss_hot, outside CI.
+   * - D4
+     - At ff_cold, tracking 1.2 V, the boosted node reached 2.96 to 3.04 V, so XMtn,
+       XMfollow and XMhold held about 3 V from gate to body and XMcascode's drain
+       junction 3 V to the substrate. For 10 to 100 ps each edge put 2.06 to 2.12 V
+       across four devices. C3 claimed that no device exceeded vdd.
+     - serious
+     - Not closed. In the shared bootstrap the line now reaches 2.94 V at ff_cold, and
+       every device's gate-source, gate-drain and drain-source voltage stays within the
+       capacitor's voltage while the circuit is settled. On the edges, the largest are
+       2.10 V (XMhold, gate to source, at track start), 2.07 V (XMhold and XMconnect,
+       gate to drain) and 2.005 to 2.04 V on sixteen more pairs, all from overshoot of
+       the logic levels and the line by 20 to 120 mV beyond the rails on edges. How long
+       each lasts is not measured yet. The sampling nfets stay at 1.74 V. Gate to body, 2.94 V
+       appears only on devices whose channel is inverted at the time (the sampling nfets,
+       XMhold), where the oxide carries the gate-to-channel voltage, at most 1.74 V. The
+       kit on this machine gives no oxide limit for the 1.8 V devices, so this rests on
+       device physics, not on a kit document. The largest junction reverse bias is 2.94 V
+       (XMcascode's drain, and the sampling nfets' drains at 1.44 V), against a breakdown
+       voltage of 11.7 V for the n+ to p-well junction of nfet_01v8 in the SKY130
+       combined device models (diode models, "NPlus to Pwell normal
+       sky130_fd_pr__nfet_01v8 VT Diode Model"). The pfets on the boosted node sit in an
+       n-well on boot_top, so their junctions see at most 2.04 V.
+     - bootstrap bench at ff_cold (every device's gate-source, gate-drain, drain-source,
+       gate-body and junction maximum), outside CI.
+   * - D5
+     - Power was 79.0 uW at tt against 80 uW for one frame of code 341, with the analog
+       blocks at 44.6 uW against about 29 uW planned, before layout adds wiring. Code 0
+       draws 1.4 pJ more from the reference than code 341.
+     - serious
+     - Not closed. The shared bootstrap brought the total to 74.2 uW (vdd 40.0 uW,
+       controller 14.8 uW, vref 19.4 uW), which misses the 72 uW aimed for on the
+       schematic. Power by block and the choice of code are in the power notes. The run
+       over eight codes is not built.
+     - power bench at tt in CI; ``make power-blocks`` for the split by block.
+   * - D6
+     - CI took 32 minutes on 8 cores and 140 to 146 CPU minutes before convergence,
+       with the converter at 16 to 19 CPU minutes a corner.
+     - serious
+     - One bootstrapped gate line per side took 45 % off the cost of each time step.
+       At converged settings the converter now takes 17 to 21 CPU minutes a corner and
+       the power bench 29, against aims of 10 and 20, so CI costs about as much as
+       before but its figures are now converged. The converter and power runs come
+       first in the locked rows, so they start first.
+     - converter and power runs at every corner, CPU minutes in the convergence notes.
+       The whole CI has not been timed again.
    * - D7
      - The noise estimate's latch term was a fixed constant, and the noise bench built the
        comparator from its leaf cells, which would stay schematic after drawing.
@@ -191,6 +260,18 @@ the one unmet row in its own mismatch sample. The rows below are the comparator'
        point, weighted by its own window from the transient and divided by the preamp
        gain.
      - noise and noise_schematic at ss_hot, each term printed.
+   * - D8
+     - A near-Nyquist full-scale sine on transistors at ss_cold fitted to 1.24 LSB rms
+       (about 49 dB) at the converter bench's old settings, and to 0.28 LSB rms (62 dB)
+       at reltol 1e-4 with a 1 ns step. The six static codes in CI did not show it.
+     - serious
+     - The converter and power benches run at reltol 1e-4 with a 1 ns step, which the
+       study confirmed at tt. ``make sine`` converts a 437.5 kHz sine at 99 % of full
+       scale for sixteen frames after calibration and fits it (measure.sine). At tt,
+       commit d303d8e, the residual is 0.27 LSB rms and 0.42 LSB worst, 62.3 dB, and
+       the effective sampling instant lies 5.68 ns after the controller's track edge
+       (40.6 CPU minutes). The ss_cold run was started and stopped unfinished.
+     - ``make sine``, outside CI, run at tt only.
    * - T1
      - The trim step was 0.786 mV at tt against 0.8 mV and the reach 20.27 mV at ss_cold
        against 20 mV, too close for the wiring that the drawn comparator adds on outp and

@@ -31,19 +31,21 @@ synthesised to sky130_fd_sc_hd for the power run.
 ```
 
 The input is sampled on the bottom plates of two binary-weighted MIM arrays, and the
-arrays are then switched between vref and ground one bit per clock. The comparator's
+arrays are then switched between vref and ground one bit per clock. One bootstrap per
+side drives the gates of all eleven sampling switches on that side. The comparator's
 first stage is a dynamic integrating preamplifier with a cascoded, source-degenerated
 PMOS input pair, whose tail and drains are grounded while it resets. The trim array loads
 its outputs with MOS gate capacitors, and a StrongARM latch and an SR latch follow. The
 comparator's last four ports (outp, outn, latchp, latchn) are left open in the analog top
-and let the benches hold the comparator itself. The top switches (sample) and the bottom-plate input switches (track) are
+and let the benches hold the comparator itself. The top switches (sample) and the
+bottom-plate input switches (track) are
 driven apart, so the bottom plates hold DAC code 512 and never see the input during
 reset and calibration.
 
 | Block | File |
 |---|---|
 | Analog top | spice/wescal.spice |
-| Clock buffer, DAC switch, DAC array, top switch, top-plate bias | spice/clock_buffer.spice, spice/dac_switch.spice, spice/cdac.spice, spice/top_switch.spice, spice/top_bias.spice |
+| Clock buffer, bootstrap, DAC switch, DAC array, top switch, top-plate bias | spice/clock_buffer.spice, spice/bootstrap.spice, spice/dac_switch.spice, spice/cdac.spice, spice/top_switch.spice, spice/top_bias.spice |
 | Comparator (bias, preamp, trim array, StrongARM, SR latch) | spice/comparator.spice and its five leaf files |
 | Controller | rtl/wescal_controller.sv |
 | d_cosim wrapper and bridges | rtl/wescal_cosim.sv, spice/controller_cosim.spice |
@@ -88,6 +90,8 @@ the open list in signoff/pending, which CI prints.
 | `make demo` | builds the controller and runs the converter at the typical corner, printing the six codes beside their ideal codes |
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample |
 | `make comparator_300` | the comparator alone over 300 mismatch samples at ss_hot and ff_cold, then the offset's mean and sigma and the smallest distance inside the trim range at each corner |
+| `make sine` | the transistor sine run at tt and ss_cold, outside CI |
+| `make power-blocks` | the power bench at tt, then its split by block from a copy of the deck with sense sources |
 
 `make` alone builds the d_cosim library (build/rtl/wescal_cosim.so) and the synthesised
 controller netlist (build/rtl/wescal_controller.spice).
@@ -108,7 +112,10 @@ its tests are in tests/.
 | offset | none | untrimmed offset and the flips at codes 0 and 63 by single evaluations, the comparator alone, for `make comparator_300` |
 | power | power | one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
-| dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance |
+| dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
+| bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |
+| sag | none | lowest top plate while converting code 0, each trial bit set and cleared in turn |
+| sine | none | sixteen frames of a 437.5 kHz sine at 99 % of full scale, fitted for residual and SNDR (`make sine`, outside CI) |
 
 doc/design_review.rst keeps the review findings and the runs that cover them, and
 doc/failures.rst keeps the design failures met so far.

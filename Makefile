@@ -1,4 +1,4 @@
-.PHONY: all demo test clean layout picture comparator_300 sine power-blocks
+.PHONY: all demo test clean layout picture comparator_300 sine power-blocks crossings
 .DELETE_ON_ERROR:
 
 all: rtl layout
@@ -39,6 +39,13 @@ power-blocks: all
 	signoff sim signoff/wescal.toml power --corner tt --out build/signoff/power_blocks -j 1
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/power_blocks/spice OMP_NUM_THREADS=1 \
 		python3 benches/power_blocks.py build/signoff/power_blocks/spec/power/tt
+
+# Each block's shortest bench at the corners that the specification's ranges allow beyond
+# the four of the sign-off run.
+CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives
+crossings: all
+	signoff sim crossings/crossings.toml trim recovery kickback noise sampler dac bootstrap sag \
+		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
 clean:
 	rm -rf build

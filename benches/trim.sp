@@ -11,7 +11,7 @@ vsense vdd comparator_vdd 0
 vsense_ground comparator_vss vss 0
 
 * CLOCK
-vclock clock_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
+vclock clock_source 0 pulse(0 {vdd} 2n 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 500
 venable enable_source 0 {vdd}
 renable enable_source enable 500
@@ -25,12 +25,12 @@ rpositive positive_source inp 500
 rnegative negative_source inn 500
 
 * TRIM CODE
-vtrim5 trim5_source 0 pwl(0 0 1n 0 1.2n {vdd*(floor(code/32) - 2*floor(code/64))})
-vtrim4 trim4_source 0 pwl(0 0 1n 0 1.2n {vdd*(floor(code/16) - 2*floor(code/32))})
-vtrim3 trim3_source 0 pwl(0 0 1n 0 1.2n {vdd*(floor(code/8) - 2*floor(code/16))})
-vtrim2 trim2_source 0 pwl(0 0 1n 0 1.2n {vdd*(floor(code/4) - 2*floor(code/8))})
-vtrim1 trim1_source 0 pwl(0 0 1n 0 1.2n {vdd*(floor(code/2) - 2*floor(code/4))})
-vtrim0 trim0_source 0 pwl(0 0 1n 0 1.2n {vdd*(code - 2*floor(code/2))})
+vtrim5 trim5_source 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vtrim4 trim4_source 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim3 trim3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vtrim2 trim2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vtrim1 trim1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vtrim0 trim0_source 0 {vdd*(code - 2*floor(code/2))}
 rtrim5 trim5_source trim5 500
 rtrim4 trim4_source trim4 500
 rtrim3 trim3_source trim3 500
@@ -102,6 +102,8 @@ save v(comp) v(vdd)
 * COARSE SEARCH
 * Codes 0, 32 and 63 over 80 mV in fourteen halvings, 0.005 mV.
 * Each run is one evaluation. The input moves by alter, because a reset costs more than the run.
+* The code is applied from the operating point, because a code switched on inside the run
+* left its kick on the drawn comparator's outputs at the first clock.
 * The inputs straddle 0.6 V, which is vref/2 at every corner.
 let index = 0
 repeat 13
@@ -117,7 +119,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 30n 0 0.05n
+      tran 0.05n 22n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -153,7 +155,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 30n 0 0.05n
+      tran 0.05n 22n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle

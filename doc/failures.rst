@@ -150,6 +150,15 @@ Calibration
   evaluation per search step a sample takes 45 to 67 s. With reltol 1e-4 and the two
   searches as used, it takes 99 to 138 s.
 
+- **Trim code switched inside each evaluation.** The trim bench started every evaluation at
+  code 0 and applied the code 1.2 ns in, 8.8 ns before the clock. On the extracted
+  comparator at tt this left a code-dependent kick at the first clock: step 0 to 1 read
+  0.752 mV and every other carry 0.647 to 0.657 mV, while the schematic gave 0.753 to
+  0.765 mV for all of them. The code is now a DC level from the operating point and the
+  clock comes 2 ns in. On the same extracted netlist at tt (commit 257cf6b's circuit) the
+  carries then read 0.682 to 0.706 mV and the span 21.59 mV against 21.52 mV, and a run
+  takes 3.2 CPU minutes against 4.2. We did not trace which node held the kick.
+
 Comparator layout
 -----------------
 

@@ -21,9 +21,15 @@ picture: build/gds/comparator.gds layout/plot.py
 demo: all
 	signoff sim signoff/wescal.toml converter --corner tt
 
+# The comparator's own run is short, so it shares the cores that the converter's long
+# runs leave idle, and its report follows the converter's.
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/wescal.toml
+	signoff run signoff/comparator.toml -j 2 > build/comparator_signoff.log 2>&1 & comparator=$$!; \
+	signoff run signoff/wescal.toml; wescal_status=$$?; \
+	wait $$comparator; comparator_status=$$?; \
+	cat build/comparator_signoff.log; \
+	test $$wescal_status -eq 0 && test $$comparator_status -eq 0
 
 # LONG RUNS OUTSIDE CI
 comparator_300: all

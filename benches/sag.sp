@@ -1,4 +1,4 @@
-* Wescal reference sag: lowest top plate while converting code 0
+* Wescal reference sag: lowest top plate and charge lost through the top switches while converting code 0
 
 .include ../spice/bootstrap.spice
 .include ../spice/dac_switch.spice
@@ -69,7 +69,11 @@ Xswitch_p1 bottom_p1 vinp vref boost_p track_off_p convert_p dacp1 vdd 0 dac_swi
 Xswitch_p0 bottom_p0 vinp vref boost_p track_off_p convert_p dacp0 vdd 0 dac_switch k=1
 Xswitch_pd bottom_pd vinp vref boost_p track_off_p convert_p 0 vdd 0 dac_switch k=1
 Xarray_p topp bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 bottom_p0 bottom_pd cdac
-Xtop_p topp vtop sample vdd 0 top_switch
+* The top switch's pin current (channel, junction and overlaps together) is read through a
+* 0 V source, because the device's own current vectors leave out the junction and
+* capacitive parts and signoff renumbers the devices.
+Vsense_p topp topp_switch 0
+Xtop_p topp_switch vtop sample vdd 0 top_switch
 
 * N SIDE
 Xinvert9 dacp9 dacn9 vdd 0 dac_bench_inverter
@@ -95,7 +99,21 @@ Xswitch_n1 bottom_n1 vinn vref boost_n track_off_n convert_n dacn1 vdd 0 dac_swi
 Xswitch_n0 bottom_n0 vinn vref boost_n track_off_n convert_n dacn0 vdd 0 dac_switch k=1
 Xswitch_nd bottom_nd vinn vref boost_n track_off_n convert_n vdd vdd 0 dac_switch k=1
 Xarray_n topn bottom_n9 bottom_n8 bottom_n7 bottom_n6 bottom_n5 bottom_n4 bottom_n3 bottom_n2 bottom_n1 bottom_n0 bottom_nd cdac
-Xtop_n topn vtop sample vdd 0 top_switch
+Vsense_n topn topn_switch 0
+Xtop_n topn_switch vtop sample vdd 0 top_switch
+
+* CHARGE INTEGRATORS
+* The sense currents ring from one time point to the next under the trapezoidal rule, so
+* a window edge read from the current alone can be off by 1e-17 C. Each current is
+* integrated on a 1 fF capacitor outside the converter instead, whose voltage (1 V per
+* fC) is smooth, and the window reads its two ends.
+Fcharge_p 0 charge_p Vsense_p 1
+Ccharge_p charge_p 0 1f
+Rcharge_p charge_p 0 1e13
+Fcharge_n 0 charge_n Vsense_n 1
+Ccharge_n charge_n 0 1f
+Rcharge_n charge_n 0 1e13
+.ic v(charge_p)=0 v(charge_n)=0
 
 * TOP BIAS
 Xtop_bias vref vtop strong vdd 0 top_bias
@@ -105,15 +123,66 @@ Xtop_bias vref vtop strong vdd 0 top_bias
 XMload_p vdd topp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um^2, as the input pair
 XMload_n vdd topn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um^2, as the input pair
 
+* CHARGE OF ONE LSB
+* One LSB at the input moves the sampled charge by 2 vref C_unit, so a lone unit
+* outside the converter is ramped through 2 vref and its charge integrated at the corner.
+Vlsb_drive lsb_bottom 0 pwl(0 0 0.1u {2*vref})
+Xlsb_unit lsb_top lsb_bottom cdac_unit
+Vlsb_sense lsb_top 0 0
+
 .options reltol=1e-4
 
 .control
-save topp topn
+save topp topn vtop charge_p charge_n i(vlsb_sense) xtop_p.gate xtop_n.gate
 tran 0.2n 1.55u 0 0.5n
 meas tran topp_min min v(topp) from=0.852u to=1.5u
 meas tran topn_min min v(topn) from=0.852u to=1.5u
 let top_min_v = min(topp_min, topn_min)
+
+* CHARGE WINDOW
+* Each side's window opens when its plate, once the switch gate is within 5 mV of vss,
+* first passes the level at which it ends the frame, and closes 65 ns after the last bit
+* is cleared. The plate, gate and body then stand at the same levels at both ends, so
+* the charge that only moves in and out of the junction and overlap capacitances cancels
+* and what is left is the charge conducted away. vtop recovers slowly through the weak
+* path, so its shift over the window is printed as well.
+let window_end = 1.54u
+meas tran open_p when v(xtop_p.gate)=5m fall=1 from=0.85u
+meas tran open_n when v(xtop_n.gate)=5m fall=1 from=0.85u
+meas tran topp_end find v(topp) at=$&window_end
+meas tran topn_end find v(topn) at=$&window_end
+meas tran start_p when v(topp)=$&topp_end cross=1 from=$&open_p
+meas tran start_n when v(topn)=$&topn_end cross=1 from=$&open_n
+meas tran early_p min v(topp) from=$&open_p to=$&start_p
+meas tran early_n min v(topn) from=$&open_n to=$&start_n
+meas tran vtop_start find v(vtop) at=$&start_n
+meas tran vtop_end find v(vtop) at=$&window_end
+meas tran charge_p_start find v(charge_p) at=$&start_p
+meas tran charge_p_end find v(charge_p) at=$&window_end
+meas tran charge_n_start find v(charge_n) at=$&start_n
+meas tran charge_n_end find v(charge_n) at=$&window_end
+meas tran lsb_charge integ i(vlsb_sense) from=0 to=0.2u
+
+let lsb_charge_c = abs(lsb_charge)
+let loss_p_lsb = (charge_p_end - charge_p_start)*1f/lsb_charge_c
+let loss_n_lsb = (charge_n_end - charge_n_start)*1f/lsb_charge_c
+let loss_lsb = abs(loss_p_lsb) + abs(loss_n_lsb)
+let window_open_ns = (max(start_p, start_n) - 0.85u)*1e9
+let vtop_shift_mv = (vtop_end - vtop_start)*1e3
+let early_min_v = min(early_p, early_n)
+
+* Refuse the figures unless both plates are well above ground at both ends of the window.
+if (early_min_v > 0.3) & (topp_end > 0.3) & (topn_end > 0.3) & (lsb_charge_c > 1e-14) & (lsb_charge_c < 3e-14)
 echo "top_min_v = $&top_min_v"
+echo "lsb_charge_c = $&lsb_charge_c"
+echo "window_open_ns = $&window_open_ns"
+echo "vtop_shift_mv = $&vtop_shift_mv"
+echo "loss_p_lsb = $&loss_p_lsb"
+echo "loss_n_lsb = $&loss_n_lsb"
+echo "loss_lsb = $&loss_lsb"
+else
+echo "sag: charge window not valid, plates at $&early_min_v V before it opens and $&topp_end, $&topn_end V at its end, LSB charge $&lsb_charge_c C"
+end
 .endc
 
 .end

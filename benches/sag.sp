@@ -106,14 +106,15 @@ Xtop_n topn_switch vtop sample vdd 0 top_switch
 * The sense currents ring from one time point to the next under the trapezoidal rule, so
 * a window edge read from the current alone can be off by 1e-17 C. Each current is
 * integrated on a 1 fF capacitor outside the converter instead, whose voltage (1 V per
-* fC) is smooth, and the window reads its two ends.
+* fC) is smooth, and the window reads its two ends. The sampling charge leaves each
+* integrator near 5 kV, so the current lost in its 1e15 ohm resistor over the window
+* is added back.
 Fcharge_p 0 charge_p Vsense_p 1
 Ccharge_p charge_p 0 1f
-Rcharge_p charge_p 0 1e13
+Rcharge_p charge_p 0 1e15
 Fcharge_n 0 charge_n Vsense_n 1
 Ccharge_n charge_n 0 1f
-Rcharge_n charge_n 0 1e13
-.ic v(charge_p)=0 v(charge_n)=0
+Rcharge_n charge_n 0 1e15
 
 * TOP BIAS
 Xtop_bias vref vtop strong vdd 0 top_bias
@@ -161,11 +162,13 @@ meas tran charge_p_start find v(charge_p) at=$&start_p
 meas tran charge_p_end find v(charge_p) at=$&window_end
 meas tran charge_n_start find v(charge_n) at=$&start_n
 meas tran charge_n_end find v(charge_n) at=$&window_end
+meas tran drain_p integ v(charge_p) from=$&start_p to=$&window_end
+meas tran drain_n integ v(charge_n) from=$&start_n to=$&window_end
 meas tran lsb_charge integ i(vlsb_sense) from=0 to=0.2u
 
 let lsb_charge_c = abs(lsb_charge)
-let loss_p_lsb = (charge_p_end - charge_p_start)*1f/lsb_charge_c
-let loss_n_lsb = (charge_n_end - charge_n_start)*1f/lsb_charge_c
+let loss_p_lsb = ((charge_p_end - charge_p_start)*1f + drain_p/1e15)/lsb_charge_c
+let loss_n_lsb = ((charge_n_end - charge_n_start)*1f + drain_n/1e15)/lsb_charge_c
 let loss_lsb = abs(loss_p_lsb) + abs(loss_n_lsb)
 let window_open_ns = (max(start_p, start_n) - 0.85u)*1e9
 let vtop_shift_mv = (vtop_end - vtop_start)*1e3

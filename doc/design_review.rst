@@ -133,9 +133,10 @@ otherwise.
        the open list. A reservoir on vref was not tried. On the shared bootstrap the sag
        bench, converting code 0 with every trial bit set and cleared in turn, puts the
        lowest top plate at -0.234 V (tt), -0.192 V (ss_hot), -0.236 V (ss_cold), -0.262 V
-       (ff_cold) and -0.194 V (ff, 1.62 V, 85 C). The charge lost through the off top
-       switch at those corners has not been separated from the switch's junction
-       capacitance yet, so no figure is given for it.
+       (ff_cold) and -0.194 V (ff, 1.62 V, 85 C). The charge that the off top switch
+       conducts away over the frame, with its capacitive charge cancelled, is 0.0027
+       LSB or less at the four sign-off corners and 0.025 LSB at ff_hot_low_supply,
+       against 0.01 LSB (Reference sag, section Results). The case stays open.
      - converter bench with both end codes (0 and 1023), and the sag bench at five
        corners outside CI.
    * - C3

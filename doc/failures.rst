@@ -116,6 +116,29 @@ DAC and clock
   low. Its n-well is on vref and it is twice as wide, which leaves 20 mV, most of it the
   reference's own drop across its 500 ohm.
 
+- **Charge through the off top switch at ff_hot_low_supply (open).** Converting code 0
+  at ff, 1.62 V and 85 C, the N top plate falls only to -0.194 V, yet 0.025 LSB of
+  charge flows onto it through the off top switch over the frame, 0.021 LSB of it in
+  the 11 ns below ground. Hot, the lvt switch conducts in subthreshold as soon as its
+  plate side sits below its gate. The DAC is frozen for sign-off, so there is no fix
+  yet (Reference sag).
+
+Sag measurement
+---------------
+
+- **Capacitive charge counted as lost.** The first charge window opened as soon as the
+  top switch's gate was low, while the sampling edge still disturbed the plate, which
+  then ended the frame 8 mV higher. The switch's junction and overlap charge did not
+  return, and both sides showed about 5e-17 C leaving the plate, the P side included.
+  Each side's window now opens when its plate first passes its end level.
+- **Trapezoidal ringing at the window edge.** The 0 V sense source's current alternated
+  by about 2 uA between time points, so an integral that interpolated the current at a
+  window edge moved by up to 1e-16 C with the edge. The current is now integrated on a
+  1 fF capacitor by a current-controlled source, and the window reads its voltage.
+- **The integrator leaked.** The sampling phase leaves about 5 pC on each integrator
+  (near 5 kV), and a 1e13 ohm resistor across it drained 0.017 LSB over the window.
+  The resistor is now 1e15 ohm and the bench adds its current back.
+
 Calibration
 -----------
 

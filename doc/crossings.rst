@@ -1,0 +1,465 @@
+Crossings
+=========
+
+The sign-off corners pair slow silicon with low supply and fast silicon with high
+supply, and move resistors and capacitors with the transistors. Before the corners
+count as closed, each block's shortest bench runs once, outside CI, at the crossings
+that the specification's ranges also allow. They are defined in crossings/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_cold_high_supply
+     - ss
+     - 1.98
+     - -20
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ss_low_passives
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_high_passives
+     - ff
+     - 1.98
+     - 85
+     - high
+
+DAC and sampling
+----------------
+
+The sampler, dac and bootstrap benches ran once at the four crossings on the schematic
+at commit f3e3c12, with no mismatch, at each deck's own settings:
+
+``signoff sim crossings/crossings.toml sampler dac bootstrap --corner
+ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives -j 1 --out
+build/signoff/crossings_dac``
+
+Every run finished and printed every figure. The runs took 0.5 to 0.7 minutes each for
+the sampler, 0.9 to 1.0 for the dac and 1.2 to 1.8 for the bootstrap, as wall time of a
+single-thread run.
+
+Sampler
+~~~~~~~
+
+The aim is an on-resistance swing under 30 ohm over the input range at ss_cold
+(``ron_swing_ohm``), and every crossing meets it, with 5.6 ohm at most
+(ss_low_passives). ``ron_max_ohm`` is the largest on-resistance of the 512-unit gate,
+``droop_mv`` the fall of the gate overdrive over a 250 ns track phase (negative where
+it rises), and ``overdrive_min_v`` the lowest gate overdrive over the input ramp. The
+low-supply crossings have the least overdrive (1.38 V) and the most resistance
+(44.5 ohm at ff_hot_low_supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_low_passives
+     - ff_high_passives
+   * - ron_max_ohm
+     - 30.43
+     - 44.47
+     - 39.76
+     - 34.83
+   * - ron_swing_ohm
+     - 2.685
+     - 4.497
+     - 5.648
+     - 2.845
+   * - droop_mv
+     - 0.539
+     - -5.899
+     - 0.706
+     - -4.976
+   * - overdrive_min_v
+     - 1.748
+     - 1.377
+     - 1.38
+     - 1.745
+
+DAC
+~~~
+
+The aim is settling of the worst bit transition within the 31 ns low half-period.
+``settle_ns`` is timed from the bit edge at the pin to the last exit from half an LSB
+of 11 bits, and is 23.4 ns at most (ss_cold_high_supply), which leaves 7.6 ns.
+``trial_settle_ns`` is the same for the MSB trial. ``dac_lsb_D`` is the differential
+top-plate voltage at code D in LSB, which should be (D - 512) times ``dac_gain``, the
+array's share of the top-plate capacitance. At every crossing the four codes agree
+with that within 0.013 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_low_passives
+     - ff_high_passives
+   * - dac_lsb_0
+     - -500.7
+     - -495.3
+     - -496.7
+     - -500.6
+   * - dac_lsb_511
+     - -0.9781
+     - -0.9674
+     - -0.9676
+     - -0.9775
+   * - dac_lsb_512
+     - -2.598e-05
+     - -0.0007057
+     - 0.0002629
+     - 0.0001148
+   * - dac_lsb_1023
+     - 499.7
+     - 494.3
+     - 495.8
+     - 499.6
+   * - dac_gain
+     - 0.978
+     - 0.9674
+     - 0.9701
+     - 0.9777
+   * - settle_ns
+     - 23.35
+     - 17.6
+     - 19.81
+     - 22.35
+   * - trial_settle_ns
+     - 9.998
+     - 6.295
+     - 9.253
+     - 7.577
+
+Bootstrap
+~~~~~~~~~
+
+The aim is every bootstrap device's gate-source, gate-drain and drain-source voltage
+within 1.98 V (``DEVICE_gs_v``, ``_gd_v``, ``_ds_v``, the largest magnitude over two
+frames at full scale). It is met at the two crossings with a 1.62 V supply (1.78 V at
+most, hold_gs_v at ss_low_passives). It is missed at both crossings with a 1.98 V
+supply, where 20 pairs exceed 1.98 V and the largest is 2.148 V (hold_gs_v,
+ss_cold_high_supply) and 2.127 V (hold_gs_v, ff_high_passives). ``_gb_v`` and
+``_junction_v`` are gate to body and the largest junction reverse bias, which the aim
+does not cover. They reach 3.03 V on the boosted line (``boost_max_v``). The other
+figures are the input pin's dip at the end of a sample (``vin_dip_mv``, 146 mV at
+most), the time from the top switch opening to the first bottom plate moving by 20 mV
+(``order_margin_ns``, positive in the right order, 0.66 ns at least, ff_high_passives),
+and the MSB plate's shift at that moment (``plate_shift_mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_low_passives
+     - ff_high_passives
+   * - vin_dip_mv
+     - 145.5
+     - 96.61
+     - 102.7
+     - 139.3
+   * - order_margin_ns
+     - 0.863
+     - 0.994
+     - 1.405
+     - 0.656
+   * - plate_shift_mv
+     - 4.949
+     - 4.177
+     - 3.236
+     - 6.285
+   * - charge_gs_v
+     - 2.038
+     - 1.68
+     - 1.671
+     - 2.049
+   * - charge_gd_v
+     - 2.035
+     - 1.678
+     - 1.666
+     - 2.047
+   * - charge_ds_v
+     - 1.07
+     - 1.007
+     - 1.032
+     - 1.038
+   * - charge_gb_v
+     - 2.035
+     - 1.678
+     - 1.666
+     - 2.047
+   * - charge_junction_v
+     - 1.07
+     - 1.007
+     - 1.032
+     - 1.038
+   * - bottom_gs_v
+     - 1.998
+     - 1.64
+     - 1.635
+     - 1.998
+   * - bottom_gd_v
+     - 2.038
+     - 1.679
+     - 1.656
+     - 2.066
+   * - bottom_ds_v
+     - 1.32
+     - 1.281
+     - 1.293
+     - 1.297
+   * - bottom_gb_v
+     - 1.998
+     - 1.64
+     - 1.635
+     - 1.998
+   * - bottom_junction_v
+     - 1.32
+     - 1.281
+     - 1.293
+     - 1.297
+   * - connect_gs_v
+     - 1.877
+     - 1.498
+     - 1.514
+     - 1.863
+   * - connect_gd_v
+     - 2.072
+     - 1.706
+     - 1.698
+     - 2.07
+   * - connect_ds_v
+     - 2.035
+     - 1.678
+     - 1.666
+     - 2.047
+   * - connect_gb_v
+     - 1.877
+     - 1.498
+     - 1.514
+     - 1.863
+   * - connect_junction_v
+     - 2.035
+     - 1.678
+     - 1.666
+     - 2.047
+   * - follow_gs_v
+     - 1.23
+     - 1.219
+     - 1.218
+     - 1.211
+   * - follow_gd_v
+     - 1.317
+     - 1.249
+     - 1.292
+     - 1.276
+   * - follow_ds_v
+     - 1.298
+     - 1.205
+     - 1.231
+     - 1.264
+   * - follow_gb_v
+     - 2.019
+     - 1.649
+     - 1.669
+     - 2.009
+   * - follow_junction_v
+     - 1.32
+     - 1.281
+     - 1.293
+     - 1.297
+   * - follow_p_gs_v
+     - 1.443
+     - 1.207
+     - 1.214
+     - 1.327
+   * - follow_p_gd_v
+     - 2.046
+     - 1.689
+     - 1.678
+     - 2.077
+   * - follow_p_ds_v
+     - 1.298
+     - 1.205
+     - 1.231
+     - 1.264
+   * - follow_p_gb_v
+     - 1.997
+     - 1.629
+     - 1.634
+     - 1.988
+   * - follow_p_junction_v
+     - 2.049
+     - 1.693
+     - 1.664
+     - 2.085
+   * - hold_gs_v
+     - 2.148
+     - 1.75
+     - 1.782
+     - 2.127
+   * - hold_gd_v
+     - 2.072
+     - 1.706
+     - 1.698
+     - 2.07
+   * - hold_ds_v
+     - 2.022
+     - 1.65
+     - 1.655
+     - 2.008
+   * - hold_gb_v
+     - 3.03
+     - 2.621
+     - 2.633
+     - 3.003
+   * - hold_junction_v
+     - 2.024
+     - 1.652
+     - 1.656
+     - 2.011
+   * - start_gs_v
+     - 2.046
+     - 1.688
+     - 1.662
+     - 2.079
+   * - start_gd_v
+     - 2.035
+     - 1.65
+     - 1.707
+     - 2.011
+   * - start_ds_v
+     - 2.022
+     - 1.65
+     - 1.655
+     - 2.008
+   * - start_gb_v
+     - 2.077
+     - 1.717
+     - 1.757
+     - 2.072
+   * - start_junction_v
+     - 2.024
+     - 1.652
+     - 1.656
+     - 2.011
+   * - release_gs_v
+     - 2.04
+     - 1.652
+     - 1.712
+     - 2.008
+   * - release_gd_v
+     - 2.035
+     - 1.65
+     - 1.707
+     - 2.011
+   * - release_ds_v
+     - 2.006
+     - 1.65
+     - 1.661
+     - 2.011
+   * - release_gb_v
+     - 2.04
+     - 1.652
+     - 1.712
+     - 2.008
+   * - release_junction_v
+     - 2.006
+     - 1.65
+     - 1.661
+     - 2.011
+   * - cascode_gs_v
+     - 2.038
+     - 1.68
+     - 1.67
+     - 2.05
+   * - cascode_gd_v
+     - 2.038
+     - 1.68
+     - 1.671
+     - 2.049
+   * - cascode_ds_v
+     - 1.58
+     - 1.324
+     - 1.564
+     - 1.33
+   * - cascode_gb_v
+     - 1.98
+     - 1.62
+     - 1.62
+     - 1.98
+   * - cascode_junction_v
+     - 3.03
+     - 2.621
+     - 2.633
+     - 3.003
+   * - discharge_gs_v
+     - 2.029
+     - 1.659
+     - 1.674
+     - 2.016
+   * - discharge_gd_v
+     - 2.028
+     - 1.659
+     - 1.673
+     - 2.017
+   * - discharge_ds_v
+     - 1.594
+     - 1.475
+     - 1.233
+     - 1.856
+   * - discharge_gb_v
+     - 2.029
+     - 1.659
+     - 1.674
+     - 2.016
+   * - discharge_junction_v
+     - 1.594
+     - 1.475
+     - 1.233
+     - 1.856
+   * - sampling_gs_v
+     - 1.825
+     - 1.414
+     - 1.43
+     - 1.795
+   * - sampling_gd_v
+     - 1.824
+     - 1.413
+     - 1.43
+     - 1.795
+   * - sampling_ds_v
+     - 0.8746
+     - 0.6454
+     - 0.7796
+     - 0.7388
+   * - sampling_gb_v
+     - 3.03
+     - 2.621
+     - 2.633
+     - 3.003
+   * - sampling_junction_v
+     - 1.499
+     - 1.431
+     - 1.462
+     - 1.51
+   * - boost_max_v
+     - 3.03
+     - 2.621
+     - 2.633
+     - 3.003

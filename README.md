@@ -114,7 +114,7 @@ its tests are in tests/.
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
 | dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
 | bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |
-| sag | none | lowest top plate while converting code 0, each trial bit set and cleared in turn |
+| sag | none | lowest top plate while converting code 0, each trial bit set and cleared in turn, and the charge each off top switch conducts away over the frame in LSB |
 | sine | none | sixteen frames of a 437.5 kHz sine at 99 % of full scale, fitted for residual and SNDR (`make sine`, outside CI) |
 
 doc/design_review.rst keeps the review findings and the runs that cover them, and

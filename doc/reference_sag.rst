@@ -136,4 +136,37 @@ temperature.
 Convergence
 -----------
 
-CONVERGENCE_TABLE
+We reran the deck that signoff wrote at ff_cold and at ff_hot_low_supply by hand, with
+only the maximum step quartered to 0.125 ns (print step 0.05 ns) and reltol tightened
+to 1e-5, on one thread. Each run took 2.9 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - reltol 1e-4, 0.5 ns
+     - reltol 1e-5, 0.125 ns
+     - Difference
+   * - ff_cold
+     - loss_lsb
+     - 0.002678
+     - 0.002614
+     - 6.4e-5 LSB (margin 0.0073 LSB)
+   * - ff_cold
+     - top_min_v
+     - -0.26186
+     - -0.26191
+     - 0.05 mV
+   * - ff_hot_low_supply
+     - loss_lsb
+     - 0.02538
+     - 0.02525
+     - 1.3e-4 LSB (0.015 LSB over the aim)
+   * - ff_hot_low_supply
+     - top_min_v
+     - -0.19367
+     - -0.19371
+     - 0.04 mV
+
+Both moves are below a tenth of the 0.01 LSB aim, so the bench's settings stand.

@@ -104,7 +104,7 @@ Xtop_n topn_switch vtop sample vdd 0 top_switch
 
 * CHARGE INTEGRATORS
 * The sense currents ring from one time point to the next under the trapezoidal rule, so
-* a window edge read from the current alone can be off by 1e-17 C. Each current is
+* a window edge read from the current alone can be off by up to 1e-16 C. Each current is
 * integrated on a 1 fF capacitor outside the converter instead, whose voltage (1 V per
 * fC) is smooth, and the window reads its two ends. The sampling charge leaves each
 * integrator near 5 kV, so the current lost in its 1e15 ohm resistor over the window

@@ -48,7 +48,9 @@ controller does, and prints the lowest top plate (``top_min_v``). For the charge
 Two terms are left out of the cancellation. vtop recovers slowly through the weak
 top_bias path and moves by 1.5 to 11.8 mV over the window (``vtop_shift_mv``), which
 couples through the off switch's drain-source capacitance. The integrators' 1e15 ohm
-resistors lose up to 0.0002 LSB, which the bench adds back.
+resistors lose up to 0.0002 LSB, which the bench adds back. At ss_cold, where the switch
+hardly conducts, each side comes to 4e-5 LSB or less while vtop moves 3.6 mV, which
+bounds what the vtop shift and the window edges leave in the figure.
 
 Results
 -------

@@ -4,7 +4,7 @@ Reference sag
 The DAC's bottom plates switch between vref and ground one bit per clock, and vref comes
 from the bench through 500 ohm with no decoupling on chip. While a large bit switches,
 the reference sags, and in code 0 (vinp = 0, vinn = vref) the floating N top plate is
-driven below ground for a few nanoseconds. Below ground the off top switch
+driven below ground for about 10 ns. Below ground the off top switch
 (nfet_01v8_lvt, drain on the plate, gate and body on vss) turns on weakly with the plate
 as its source, and its drain junction is forward biased, so charge is carried onto the
 plate. Above ground the same switch leaks in subthreshold whenever the plate sits away
@@ -49,8 +49,9 @@ Two terms are left out of the cancellation. vtop recovers slowly through the wea
 top_bias path and moves by 1.5 to 11.8 mV over the window (``vtop_shift_mv``), which
 couples through the off switch's drain-source capacitance. The integrators' 1e15 ohm
 resistors lose up to 0.0002 LSB, which the bench adds back. At ss_cold, where the switch
-hardly conducts, each side comes to 4e-5 LSB or less while vtop moves 3.6 mV, which
-bounds what the vtop shift and the window edges leave in the figure.
+hardly conducts, each side comes to 4e-5 LSB or less while vtop moves 3.6 mV, so the
+vtop shift and the window edges leave little in the figure. vtop moves three times as
+far at ff_cold, and that shift's share was not measured apart.
 
 Results
 -------

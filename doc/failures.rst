@@ -171,11 +171,12 @@ Comparator layout
   the far track got the longer stubs and trunk, and latchp carried 0.8 fF more than
   latchn. The nearer slot now goes to the net with more stub metal so far, and mirrored
   trunks are drawn over the same height (0.2 fF left).
-- **The degeneration resistor cannot be drawn clean.** Magic's contact heads take 0.08 um
-  from each end of a res_high_po's marked body, so a 0.5 um resistor leaves 0.34 um of
+- **The degeneration resistor was not drawn clean.** Magic's contact heads take 0.08 um
+  from each end of a res_high_po's marked body, so a 0.5 um resistor left 0.34 um of
   body against the 0.35 um minimum width. The length Magic reports is the marker's, so
-  the marker cannot be lengthened without failing LVS. This stays open until the
-  resistor is at least 0.51 um long.
+  the marker could not be lengthened alone without failing LVS. Both resistors are now
+  0.52 um long in the schematic and the layout, which adds about 1 % to R and leaves the
+  step's temperature behaviour as it was.
 - **Recovery over its limit at ss_hot (open).** With the tail cut to 28 units the
   schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 5 ns: 26 fF on each
   preamp output, 13 fF on each latch node and 50 fF on the preamp's clock, which its

@@ -555,7 +555,7 @@ def preamp_rows():
 
     # tail and drain resets with the source degeneration
     tail_reset = fet_spec(0.42, 0.15, ["tail", "vss"], "clkb")
-    degeneration = resistor_spec(0.5, 0.5, ("tail", "sourcen"))
+    degeneration = resistor_spec(0.52, 0.5, ("tail", "sourcen"))
     drain_reset = fet_spec(0.42, 0.15, ["dn", "vss"], "clkb")
     inverter_n = fet_spec(0.65, 0.15, ["vss", "clkb"], "clkc")
     source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset], right_extra=[inverter_n])

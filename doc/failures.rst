@@ -177,15 +177,28 @@ Comparator layout
   the marker could not be lengthened alone without failing LVS. Both resistors are now
   0.52 um long in the schematic and the layout, which adds about 1 % to R and leaves the
   step's temperature behaviour as it was.
-- **Recovery over its limit at ss_hot (open).** With the tail cut to 28 units the
-  schematic takes 17.2 ns at ss_hot, and the drawn wiring adds about 5 ns: 26 fF on each
-  preamp output, 13 fF on each latch node and 50 fF on the preamp's clock, which its
-  kit-size inverter drives. The extracted comparator takes 22.1 ns. Stripping the
-  extracted wiring group by group, on an earlier drawing with 17 fF on each latch node
-  and 33 fF on each output, showed the latch nodes worth about 3 ns, the outputs about
-  2 ns and the other groups under 1 ns each, so no single net holds the answer. The
-  outputs' wiring also adds 11 % to C_out, and the trim bench's span at ss_cold falls
-  from 21.8 mV on the schematic to 20.04 mV on the extracted comparator, against 20 mV.
+- **Recovery over its limit at ss_hot.** With the tail cut to 28 units the schematic
+  took 17.2 ns at ss_hot, and the drawn wiring added about 5 ns (26 fF on each preamp
+  output, 13 fF on each latch node, 50 fF on the preamp's clock). The extracted
+  comparator took 22.1 ns against 20 ns. A waveform of the extracted comparator at
+  ss_hot showed the drains charging from ground for about 3.5 ns before the cascodes
+  conducted, the outputs ramping at about 41 mV/ns until the StrongARM fired near a
+  common mode of 0.6 V, and about 3.5 ns more in the two latches. Removing the extracted
+  capacitance of the latch nodes, of the outputs or of clkb saved only 1.5, 1.8 and
+  0.6 ns, so the ramp was the lever. The tail is now 32 units, and the pair's fingers
+  (13.7 um) and the degeneration's width (0.57 um) were scaled with it, so that I_D/g_m
+  and I_D*R are kept and the outputs ramp about 14 % faster into the same C_out. The
+  StrongARM's input pair is 4 um wide, so that it fires at a lower output level, and the
+  preamp's clock inverter is twice the kit size. The extracted comparator now takes
+  18.7 ns at ss_hot.
+- **Trim reach under 20 mV on the extracted comparator.** The wider StrongARM pair added
+  about 4 fF to each output, and the reach at ss_cold fell from 20.10 to 19.82 mV. The
+  fine integration capacitors were shortened from 1.7 to 1.45 um. This leaves almost no
+  room between the two rows, because on the extracted comparator the largest step at
+  ff_cold is 0.0395 of the smallest reach at ss_cold, against 0.8/20. The largest step
+  is always the first one (code 0 to 1), about 15 % above the step from 62 to 63 that
+  mirrors it, and the reach towards code 0 is about 0.7 mV longer than towards code 63.
+  Neither was found in the circuit, so a smaller spread is still open.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

@@ -548,29 +548,29 @@ def driver_rows():
 
 
 def preamp_rows():
-    tail_units = fet_spec(2.0, 1.0, ["tailsrc", "vdd"] * 4, "vbp")   # 7 of the 28 units
+    tail_units = fet_spec(2.0, 1.0, ["tailsrc", "vdd"] * 4 + ["tailsrc"], "vbp")   # 8 of the 32 units
     switch = fet_spec(8.0, 0.15, ["tailsrc", "tail"], "clkb")
-    inverter_p = fet_spec(1.0, 0.15, ["vdd", "clkb"], "clkc")
+    inverter_p = fet_spec(2.0, 0.15, ["vdd", "clkb"], "clkc")
     tail_row = symmetric("p", centre=[switch], right=[tail_units, tail_units], right_extra=[inverter_p])
 
     # tail and drain resets with the source degeneration
     tail_reset = fet_spec(0.42, 0.15, ["tail", "vss"], "clkb")
-    degeneration = resistor_spec(0.52, 0.5, ("tail", "sourcen"))
+    degeneration = resistor_spec(0.52, 0.57, ("tail", "sourcen"))
     drain_reset = fet_spec(0.42, 0.15, ["dn", "vss"], "clkb")
-    inverter_n = fet_spec(0.65, 0.15, ["vss", "clkb"], "clkc")
+    inverter_n = fet_spec(1.3, 0.15, ["vss", "clkb"], "clkc")
     source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset], right_extra=[inverter_n])
 
     # common-centroid pair ABBA (A: inn to dp from sourcep, B: inp to dn from sourcen).
     # The two sides have their own sources, so each letter pair is its own diffusion.
     # The end dummies sit wholly on vdd, because a dummy on a source put 70 fF on it.
-    outer = fet_spec(12.0, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
-    inner = fet_spec(12.0, 0.35, ["sourcen", "dn", "sourcen", "dn", "sourcen"], "inp", lvt=True)
-    dummy = fet_spec(12.0, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
+    outer = fet_spec(13.7, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
+    inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen", "dn", "sourcen"], "inp", lvt=True)
+    dummy = fet_spec(13.7, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
     pair_row = symmetric("p", centre=[dummy, outer, inner, outer, dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
     integration = fet_spec(2.0, 2.0, ["vdd"] * 6, "outn", lvt=True)
-    integration_fine = fet_spec(2.0, 1.7, ["vdd", "vdd"], "outn", lvt=True)
+    integration_fine = fet_spec(2.0, 1.45, ["vdd", "vdd"], "outn", lvt=True)
     cascode_row = symmetric("p", right=[cascode, integration, integration_fine], joined=("outp", "outn"))
 
     unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)
@@ -584,7 +584,7 @@ def preamp_rows():
 def latch_rows():
     # The preamp's output resets and the SR latch's input inverters share the StrongARM's
     # rows, which keeps the output and latch trunks short.
-    pair = fet_spec(2.0, 0.5, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    pair = fet_spec(4.0, 0.5, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")

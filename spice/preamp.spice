@@ -1,39 +1,41 @@
 .subckt preamp inp inn outp outn clkc vbp vdd vss
 
 * CLOCK INPUT
-XM1 clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kit inverter
-XM2 clkb clkc vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kit inverter
+XM1 clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the kit inverter, for about 50 fF of clkb wire
+XM2 clkb clkc vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the kit inverter, opens the tail switch sooner
 
 * TAIL
-* 28 units of the bias diode give about 28 uA at tt, so the outputs reach the latch trip in about 12 ns.
+* 32 units of the bias diode give about 32 uA at tt. The pair's width and the degeneration
+* are scaled with the current, so the trim step is kept while the outputs ramp faster.
 Xtail1 tailsrc vbp vdd preamp_tail_quad $ four bias units each
-Xtail2 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
-Xtail3 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
-Xtail4 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
-Xtail5 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
-Xtail6 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
-Xtail7 tailsrc vbp vdd preamp_tail_quad $ one of seven quads
+Xtail2 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
+Xtail3 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
+Xtail4 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
+Xtail5 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
+Xtail6 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
+Xtail7 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
+Xtail8 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
 XM3 tail clkb tailsrc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clock switch, 30 mV drop at ss_cold
 
 * INPUT PAIR
-* Each side is four repeated instances (16.8 um2) so that every finger has its own mismatch draw.
+* Each side is four repeated instances (19.2 um2) so that every finger has its own mismatch draw.
 * The wells sit on vdd. Their body effect lifts the tail node enough to keep the pair in
 * saturation above the cascodes, where wells on the tail left it 40 mV across and in triode.
-XM4 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 137, moderate inversion, I_D/g_m about 75 mV
-XM5 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
-XM6 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
-XM7 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
-XM8 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM9 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
-XM10 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
-XM11 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one of four fingers
+XM4 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ W/L 157, moderate inversion, I_D/g_m about 75 mV
+XM5 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
+XM6 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
+XM7 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
+XM8 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98
+XM9 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
+XM10 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
+XM11 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
 
 * SOURCE DEGENERATION
 * The trim step is (I_D/g_m + I_D*R)*2C_unit/C_out. I_D*R follows V_GS of the bias block's
 * reference device, which is highest at the slow corner and cold, where I_D/g_m is lowest,
 * so the step spreads 1.09 times over the corners instead of 1.16 without it.
-XR1 sourcep tail vss sky130_fd_pr__res_high_po W=0.5 L=0.52 $ about 1.4 kohm with its heads, 0.52 um long to leave Magic 0.36 um of body
-XR2 sourcen tail vss sky130_fd_pr__res_high_po W=0.5 L=0.52 $ about 1.4 kohm with its heads, 0.52 um long to leave Magic 0.36 um of body
+XR1 sourcep tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ 28/32 of the former 0.5 um resistor, 0.52 um long to leave Magic 0.36 um of body
+XR2 sourcen tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ 28/32 of the former 0.5 um resistor, 0.52 um long to leave Magic 0.36 um of body
 
 * CASCODES
 XM12 outp vss dp vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low V_SG, holds dp near 1 V
@@ -56,13 +58,13 @@ XC2 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58
 XC3 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
 XC4 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
 XC11 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
+XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
 XC6 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF each
 XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
 XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
 XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
 XC12 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
+XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
 
 .ends preamp
 

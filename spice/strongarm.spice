@@ -10,8 +10,8 @@ XM4 clk clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * The inputs start at vss and rise with the preamp outputs, so the latch fires when
 * their common mode passes the lvt threshold.
 XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, 7.7 mV pair sigma, under 1 mV through the preamp
-XM7 sn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, 7.7 mV pair sigma, under 1 mV through the preamp
+XM6 sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, wide so that the latch fires at a lower output level
+XM7 sn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, wide so that the latch fires at a lower output level
 
 * CROSS-COUPLED PAIR
 XM8 outn outp sp vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ longer than minimum for matching

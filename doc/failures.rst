@@ -190,15 +190,19 @@ Comparator layout
   and I_D*R are kept and the outputs ramp about 14 % faster into the same C_out. The
   StrongARM's input pair is 4 um wide, so that it fires at a lower output level, and the
   preamp's clock inverter is twice the kit size. The extracted comparator now takes
-  18.7 ns at ss_hot.
+  18.7 ns at ss_hot (recovery bench, commit f9c0a4c). The waveform and the stripped
+  capacitances are from runs made while drawing and not kept in the project.
 - **Trim reach under 20 mV on the extracted comparator.** The wider StrongARM pair added
   about 4 fF to each output, and the reach at ss_cold fell from 20.10 to 19.82 mV. The
-  fine integration capacitors were shortened from 1.7 to 1.45 um. This leaves almost no
-  room between the two rows, because on the extracted comparator the largest step at
-  ff_cold is 0.0395 of the smallest reach at ss_cold, against 0.8/20. The largest step
-  is always the first one (code 0 to 1), about 15 % above the step from 62 to 63 that
+  fine integration capacitors were shortened from 1.7 to 1.45 um, and the reach is
+  20.09 mV at ss_cold with a largest step of 0.793 mV at ff_cold. Little room is left
+  between the two rows, because the largest step at ff_cold is 3.95 % of the reach at
+  ss_cold on the extracted comparator, against 4 % for 0.8 mV and 20 mV. The largest
+  step is always the first (code 0 to 1), 16 to 27 % above the step from 62 to 63 that
   mirrors it, and the reach towards code 0 is about 0.7 mV longer than towards code 63.
-  Neither was found in the circuit, so a smaller spread is still open.
+  A narrower degeneration resistor (more I_D*R) moved both rows together and did not
+  help. The cause of neither asymmetry was found, so a smaller spread is still open.
+  These figures are from the trim bench on the extracted comparator at commit f9c0a4c.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

@@ -602,11 +602,11 @@ def latch_rows():
     # SR latch: latchp resets through the right half, latchn sets through the left
     # The StrongARM's clock inverters sit in the SR latch's rows, which keeps the clock
     # tracks out of the channels that the latch nodes cross.
-    sr_n = symmetric("n", left_extra=clock_n, right=[fet_spec(0.65, 0.15, ["qi", "vss"], "reset"),
-                                 fet_spec(0.65, 0.15, ["qi", "vss"], "qb"),
+    sr_n = symmetric("n", left_extra=clock_n, right=[fet_spec(1.3, 0.15, ["qi", "vss"], "reset"),
+                                 fet_spec(1.3, 0.15, ["qi", "vss"], "qb"),
                                  fet_spec(1.0, 0.15, ["qdummy", "vss"], "qi")])
-    sr_p = symmetric("p", right_extra=clock_p, right=[fet_spec(2.0, 0.15, ["mid1", "vdd"], "reset"),
-                                 fet_spec(2.0, 0.15, ["qi", "mid1"], "qb"),
+    sr_p = symmetric("p", right_extra=clock_p, right=[fet_spec(4.0, 0.15, ["mid1", "vdd"], "reset"),
+                                 fet_spec(4.0, 0.15, ["qi", "mid1"], "qb"),
                                  fet_spec(2.0, 0.15, ["qdummy", "vdd"], "qi")])
     return [strongarm_n, strongarm_p, sr_n, sr_p]
 

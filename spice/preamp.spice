@@ -34,8 +34,8 @@ XM11 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.
 * The trim step is (I_D/g_m + I_D*R)*2C_unit/C_out. I_D*R follows V_GS of the bias block's
 * reference device, which is highest at the slow corner and cold, where I_D/g_m is lowest,
 * so the step spreads 1.09 times over the corners instead of 1.16 without it.
-XR1 sourcep tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ 28/32 of the former 0.5 um resistor, 0.52 um long to leave Magic 0.36 um of body
-XR2 sourcen tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ 28/32 of the former 0.5 um resistor, 0.52 um long to leave Magic 0.36 um of body
+XR1 sourcep tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ width grown with the tail so that I_D*R stays, 0.52 um long to leave Magic 0.36 um of body
+XR2 sourcen tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ width grown with the tail so that I_D*R stays, 0.52 um long to leave Magic 0.36 um of body
 
 * CASCODES
 XM12 outp vss dp vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for a low V_SG, holds dp near 1 V

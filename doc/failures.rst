@@ -189,8 +189,9 @@ Comparator layout
   (13.7 um) and the degeneration's width (0.57 um) were scaled with it, so that I_D/g_m
   and I_D*R are kept and the outputs ramp about 14 % faster into the same C_out. The
   StrongARM's input pair is 4 um wide, so that it fires at a lower output level, and the
-  preamp's clock inverter is twice the kit size. The extracted comparator now takes
-  18.7 ns at ss_hot (recovery bench, commit f9c0a4c). The waveform and the stripped
+  preamp's clock inverter is twice the kit size. The SR latch's NOR gates are twice as
+  wide as before, which took 0.2 ns off its part. The extracted comparator now takes
+  18.5 ns at ss_hot (recovery bench, commit 5f1031d). The waveform and the stripped
   capacitances are from runs made while drawing and not kept in the project.
 - **Trim reach under 20 mV on the extracted comparator.** The wider StrongARM pair added
   about 4 fF to each output, and the reach at ss_cold fell from 20.10 to 19.82 mV. The
@@ -202,7 +203,7 @@ Comparator layout
   mirrors it, and the reach towards code 0 is about 0.7 mV longer than towards code 63.
   A narrower degeneration resistor (more I_D*R) moved both rows together and did not
   help. The cause of neither asymmetry was found, so a smaller spread is still open.
-  These figures are from the trim bench on the extracted comparator at commit f9c0a4c.
+  These figures are from the trim bench on the extracted comparator at commit 5f1031d.
 - **res_high_po 0.16 um long.** Magic takes the resistor's length from the marker layer
   (66/13). The marker is now exactly L, and the heads lie outside it.
 - **Latch-up distance.** Rows longer than about 30 um had diffusion more than 15 um from a

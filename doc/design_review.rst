@@ -283,3 +283,71 @@ the one unmet row in its own mismatch sample.
        the reach at 21.4 mV or more. Recovery at ss_hot rose to 17.4 ns against 20 ns.
      - trim bench at tt, ss_hot, ss_cold and ff_cold (step, reach, 2C_unit/C_out, tail
        current).
+
+Review of the changed circuit
+-----------------------------
+
+Two changes to the plan were reviewed before they landed: one bootstrapped gate line per
+side in place of a bootstrap in every bit's switch, and the preamp's reset state, source
+degeneration and smaller tail. The reviewer had no part in either and was given only the
+specification, the plan and the netlists. Cases were worked by hand and by scratch
+ngspice runs at reltol 1e-4 and a 0.2 ns maximum step. The review found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Case
+     - Failing case in the changed circuit
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - At the end of tracking the shared bootstrap grounds its capacitor's bottom plate
+       0.1 ns before track_off turns the line's discharge on, so the line falls through
+       the capacitor first. Before that, XMrelease and XMhold fight while the bottom plate
+       floats and lift it from 1.20 to 1.28 V. At ff_cold, vinp at 1.2 V, XMhold sees
+       2.10 V gate to source for 92 ps, XMconnect 2.07 V gate to drain, and four more
+       bootstrap devices 2.04 to 2.05 V for up to 0.5 ns, every frame. Accuracy is not
+       affected, because the top plates are already isolated.
+     - minor
+     - Not fixed. The reviewer's fix (XMbottom's gate from the discharge path, pass_gate
+       released after it) changes the switch's timing, and the converter could not be
+       run again at every corner before this sign-off run. The case stays open with D4
+       in signoff/pending (bootstrap_voltages).
+     - bootstrap bench at ff_cold, outside CI.
+   * - E2
+     - Grounding the preamp's tail and drains in reset adds 2 to 3 ns to every decision.
+       Recovery on the schematic at ss_hot is 17.61 ns with the grounds and 14.69 ns
+       without, against the plan's 15 ns target and the specification's 20 ns, which
+       leaves 2.4 ns for the drawn wiring.
+     - minor
+     - The grounds stay, because they remove the first evaluation's memory (D2). The
+       tail went back to 32 units with the pair's fingers (13.7 um) and the degeneration
+       resistors widened to keep I_D/g_m and I_D·R, the StrongARM's input pair doubled, and
+       the preamp's clock inverter and the SR latch's NOR gates doubled. On the extracted
+       comparator recovery is now 13.44, 18.46, 14.23 and 10.26 ns at tt, ss_hot, ss_cold
+       and ff_cold (14.83 ns at ss_hot on the schematic). The faster comparator costs
+       power, which the power row shows.
+     - recovery bench on the extracted comparator at every corner (comparator
+       configuration), and the calibration bench's first evaluation after idle clocks.
+   * - E3
+     - The degeneration resistor's comment gave about 1.4 kohm and said that I_D·R is
+       highest at ss and cold. An operating point of one res_high_po (W = 0.5, L = 0.5)
+       gives 1037 ohm at tt, 1169 ohm at ss_hot, 1139 ohm at ss_cold and 905 ohm at
+       ff_cold, and the transient I_D·R is 15.2 mV at tt, 10.0 mV at ss_cold, 9.7 mV at
+       ff_cold and 6.5 mV at ss_hot.
+     - minor
+     - The comment now gives the reviewer's figures and the reason that holds: I_D·R
+       falls with temperature, as the bias current does, while I_D/g_m rises. The
+       resistors are 0.52 um long, so that Magic's DRC passes, and 0.57 um wide since the
+       tail went back to 32 units.
+     - trim bench at every corner, which prints the step and the tail current.
+   * - E4
+     - The comparator with its bias draws 23.4 uW at tt (2.14 to 2.36 pJ an evaluation,
+       0.235 pJ an idle clock), against 15 uW in the plan's budget, because the tail
+       conducts for the whole 31 ns high phase.
+     - minor
+     - The budget row is corrected in the power notes. Gating the tail once the latch
+       has decided was not tried.
+     - power bench at tt and the power notes' split by block.

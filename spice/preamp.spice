@@ -31,9 +31,10 @@ XM10 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.
 XM11 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
 
 * SOURCE DEGENERATION
-* The trim step is (I_D/g_m + I_D*R)*2C_unit/C_out. I_D*R follows V_GS of the bias block's
-* reference device, which is highest at the slow corner and cold, where I_D/g_m is lowest,
-* so the step spreads 1.09 times over the corners instead of 1.16 without it.
+* The trim step is (I_D/g_m + I_D*R)*2C_unit/C_out. I_D*R falls with temperature, as the
+* bias current does, while I_D/g_m rises, so the step spreads 1.09 times over the corners
+* instead of 1.16 without it. With the 28-unit tail a review run measured I_D*R of 15.2 mV
+* at tt, 10.0 mV at ss_cold, 9.7 mV at ff_cold and 6.5 mV at ss_hot.
 XR1 sourcep tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ width grown with the tail so that I_D*R stays, 0.52 um long to leave Magic 0.36 um of body
 XR2 sourcen tail vss sky130_fd_pr__res_high_po W=0.57 L=0.52 $ width grown with the tail so that I_D*R stays, 0.52 um long to leave Magic 0.36 um of body
 

@@ -4,19 +4,21 @@ Wescal power at 1 MS/s with the controller as synthesised transistors
 
 * STIMULUS
 .param lsb = {2*vref/1024} code = 341
-.param ramp = 1u release = 3.05u
-.param window_start = 6.6u window = 1u
+.param release = 0.3u
+.param window_start = 3.85u window = 1u
 
 * SUPPLIES AND REFERENCE
-* The controller has its own supply source, so that its share is measured apart.
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vlogic vdd_logic 0 pwl(0 0 {ramp} {vdd})
+* The controller has its own supply source, so that its share is measured apart. The run
+* starts from the operating point with reset held, because power-up is the converter
+* bench's and only a frame after calibration counts here.
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
 vground vss 0 0
-vreference reference_source 0 pwl(0 0 {ramp} {vref})
+vreference reference_source 0 {vref}
 rreference reference_source vref 500
 
 * CLOCK, RESET AND INPUTS
-vclock clock_source 0 pulse(0 {vdd} {ramp} 0.2n 0.2n 31.05n 62.5n)
+vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 500
 vreset reset_source 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 rreset reset_source rst_n 500
@@ -52,7 +54,7 @@ cdone cal_done 0 10f
 * Conversions run back to back after calibration, so any whole microsecond holds
 * exactly one frame. A run that never finished calibration gives no figure.
 .options klu reltol=1e-4
-.tran 0.2n {window_start+window+0.1u} 0 1n uic
+.tran 0.2n {window_start+window+0.1u} 0 1n
 .save i(vsupply) i(vlogic) i(vreference) v(cal_done)
 .meas tran done_level find v(cal_done) at={window_start}
 .meas tran analog_charge integ i(vsupply) from={window_start} to={window_start+window}

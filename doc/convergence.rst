@@ -40,6 +40,20 @@ are short and keep a 0.05 ns step with the default reltol, written out in each d
      - 0.05 ns
      - 1e-3
 
+The settings stayed as chosen, but three benches were later made cheaper without
+touching them:
+
+- The calibration bench moves its inputs and the code by alter rather than a reset before
+  every evaluation, searches codes 0 and 63 to 0.23 mV (they feed only the range margin)
+  and the residual in a 12 mV window to 0.05 mV. Samples 1 and 2 at tt on the extracted
+  comparator gave the same figures within each search's resolution, and a sample fell
+  from about 137 to 108 CPU s.
+- The trim bench applies the code from the operating point and clocks 2 ns in. This
+  changed its figures on the extracted comparator, for the reason given in Design
+  failures (Trim code switched inside each evaluation).
+- The offset bench, used only by ``make comparator_300``, moves its inputs by alter and
+  places the code 0 and 63 searches from code 32's flip.
+
 Each row of the study below compares a figure at the chosen settings with the same run at
 a quarter of the maximum step and a tenth of reltol. The circuit is that of commit 974d5ea
 and the calibration bench that of commit 296d522. Runs without a sample number have no
@@ -306,6 +320,12 @@ fits to 0.27 LSB rms (62.3 dB over sixteen frames).
 
 Cost in CI
 ~~~~~~~~~~
+
+The power bench now starts from the operating point with reset held for 0.3 us, because
+the supply ramp and the bias's start-up are the converter bench's rows. The measured frame
+lies as far after reset release as before, and the run is 2.85 us shorter. Its settings
+are unchanged.
+
 
 The converter now takes 17 to 21 CPU minutes a corner at converged settings, against 16
 to 19 for the first converter at unconverged ones, and the power bench 29 minutes. Both

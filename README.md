@@ -7,9 +7,11 @@ converts 2.4 Vpp differential around a 0.6 V common mode (1 LSB = 2.34 mV). Ever
 release starts a calibration that nulls the comparator's offset with a 6-bit capacitive
 trim array before conversions begin.
 
-The converter is hand-written transistor-level SPICE for ngspice 45. The controller is
-synthesisable SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, and
-synthesised to sky130_fd_sc_hd for the power run.
+The converter is hand-written transistor-level SPICE for ngspice 45. The comparator, with
+its trim array and bias, is drawn by a klayout.db script, and every bench that holds it
+simulates its extracted netlist. The controller is synthesisable SystemVerilog,
+co-simulated in ngspice through d_cosim and Verilator, and synthesised to sky130_fd_sc_hd
+for the power run.
 
 ## Block diagram
 
@@ -78,9 +80,9 @@ The open items, with their reasons, are listed in signoff/pending.
 
 ## Set-up
 
-The project needs ngspice 45, Verilator, Yosys with read_slang, Python 3 with numpy and
-pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and
-sky130_fd_sc_hd), and `signoff`, the sign-off command that runs every bench over the
+The project needs ngspice 45, Verilator, Yosys with read_slang, Python 3 with numpy,
+pytest and the klayout module, Magic and netgen (for signoff's layout checks), the SKY130
+PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the sign-off command that runs every bench over the
 corners and holds each figure to the specification's limits. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the open list in signoff/pending, which CI prints.
@@ -88,13 +90,16 @@ the open list in signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make demo` | builds the controller and runs the converter at the typical corner, printing the six codes beside their ideal codes |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample |
+| `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample, with `signoff run signoff/comparator.toml` (DRC, LVS, extraction and the recovery row of the drawn comparator) beside it |
+| `make layout` | draws the comparator into build/gds/comparator.gds |
+| `make picture` | redraws doc/comparator_layout.png from the layout (generated, committed with its script layout/plot.py) |
+| `make crossings` | each block's shortest bench at the crossings of crossings/crossings.toml, outside CI |
 | `make comparator_300` | the comparator alone over 300 mismatch samples at ss_hot and ff_cold, then the offset's mean and sigma and the smallest distance inside the trim range at each corner |
 | `make sine` | the transistor sine run at tt and ss_cold, outside CI |
 | `make power-blocks` | the power bench at tt, then its split by block from a copy of the deck with sense sources |
 
-`make` alone builds the d_cosim library (build/rtl/wescal_cosim.so) and the synthesised
-controller netlist (build/rtl/wescal_controller.spice).
+`make` alone builds the d_cosim library (build/rtl/wescal_cosim.so), the synthesised
+controller netlist (build/rtl/wescal_controller.spice) and the comparator's layout.
 
 ## Benches
 
@@ -106,11 +111,11 @@ its tests are in tests/.
 |---|---|---|
 | converter | conversion_typical, conversion, calibration_time, bias_startup | supplies ramp from 0 V, reset released 2 us later with a full-scale 500 kHz sine on the input, calibration, then six conversions at code centres from code 0 to 1023 |
 | calibration | offset_in_range, residual_offset | per mismatch sample, offsets at trim codes 32, 0 and 63, the controller's calibration, then the offset at the code it found, as a single evaluation from rest (the row's figure), as the third of three continuous clocks and as the first evaluation after six idle clocks |
-| trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry |
+| trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry, each code applied from the operating point |
 | recovery | recovery | 1.2 mV decisions right after 100 mV of the other sign, inputs loaded by the DAC |
 | noise, noise_schematic | noise, noise_schematic | .noise at two held points of the comparator itself (preamp mid-integration, latch integrating), each weighted by its own window from a transient, plus reset kT/C (an estimate) |
 | offset | none | untrimmed offset and the flips at codes 0 and 63 by single evaluations, the comparator alone, for `make comparator_300` |
-| power | power | one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
+| power | power | from the operating point with reset held, one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
 | dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
 | bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |

@@ -463,3 +463,61 @@ and the MSB plate's shift at that moment (``plate_shift_mv``).
      - 2.621
      - 2.633
      - 3.003
+
+Comparator
+----------
+
+The comparator's benches ran once at the four crossings on the extracted comparator, at
+commit 57b9542 (the drawn comparator with the 32-unit tail), with
+``signoff sim crossings/crossings.toml trim recovery kickback noise --corner
+ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives -j 4``. Every run
+finished and every row held. The trim bench is the one that applies its code from the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_low_passives
+     - ff_high_passives
+   * - trim span, mV (at least 20)
+     - 20.15
+     - 23.05
+     - 21.44
+     - 24.14
+   * - largest trim step, mV (at most 0.8)
+     - 0.660
+     - 0.753
+     - 0.699
+     - 0.786
+   * - offset at code 32, mV
+     - -0.27
+     - -0.35
+     - -0.28
+     - -0.22
+   * - tail current, uA
+     - 36.7
+     - 25.5
+     - 49.1
+     - 27.6
+   * - recovery, ns (at most 20)
+     - 13.17
+     - 14.24
+     - 11.09
+     - 12.79
+   * - kickback, LSB (at most 0.25)
+     - 1.7e-5
+     - 1.7e-6
+     - 1.4e-5
+     - 7.9e-6
+   * - noise estimate, uV (at most 250)
+     - 74.8
+     - 115.2
+     - 77.0
+     - 117.4
+
+The span at ss_cold_high_supply (20.15 mV) and the step at ff_high_passives (0.786 mV)
+are the two figures nearest their limits. The converter and calibration benches, which
+carry the bias's start-up and the offsets, were not run at the crossings.

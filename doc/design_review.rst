@@ -24,8 +24,9 @@ otherwise.
      - serious
      - Input pair of at least 16 um² per device, built from repeated instances, and a
        latch whose offset referred through the preamp is at most 2.5 mV.
-     - calibration bench, 20 samples at ss_hot and ff_cold. The 300-sample run of the
-       comparator alone has not been run yet.
+     - calibration bench, 20 samples at ss_hot and ff_cold. ``make comparator_300``, 300
+       samples of the comparator alone outside CI, gave a sigma of 4.11 mV at ss_hot and
+       4.42 mV at ff_cold at commit 7da7291 (Comparator offset over 300 samples).
    * - R2
      - A resistor-referenced tail current rises with temperature, so the trim step grows
        1.35 to 1.42 times from ss_cold to ss_hot against 1.24 allowed.

@@ -185,6 +185,14 @@ Calibration
 Comparator layout
 -----------------
 
+- **The planted trim fault went blind.** tests/faults/trim_msb_half.patch halves the N-side
+  MSB trim group in the schematic. Once the comparator was listed with its layout, every
+  bench simulated the extracted netlist, which the patch does not touch, and a run of the
+  fault alone at commit 2adce9d left trim_span at 20.15 mV at ss_cold. The configuration
+  of kind models extracts the drawn comparator without judging LVS, so the mismatch
+  between the patched schematic and the layout is not reported either. The fault stays
+  in, listed as a miss, until a trim fault is planted in the layout as well.
+
 - **Offset from one clock track.** The lowest track of one routing channel carried the
   preamp's clkb, and the highest track of the channel below carried outn, so the two ran
   side by side for 25 um across the channel boundary. Magic extracted 1.2 fF between

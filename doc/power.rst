@@ -62,6 +62,52 @@ that keeps the bootstrap capacitor's charge (in the bootstrap bench at ff_cold i
 plate falls from 1.98 to about 1.75 V at each release and is recharged from vdd) and a
 vss delay shared per side.
 
+With the drawn comparator
+-------------------------
+
+The table above is from the schematic comparator. Once the comparator was drawn, the
+power bench simulates its extracted netlist, and it also starts from the operating point
+with reset held for 0.3 us (the frame it measures lies as far after reset release as
+before). Both runs below are at tt, on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Commit
+     - vdd (uW)
+     - controller (uW)
+     - vref (uW)
+     - total (uW)
+   * - schematic, 32-unit tail (table above)
+     - 1fb6d02
+     - 39.94
+     - 14.84
+     - 19.37
+     - 74.17
+   * - first drawing, 28-unit tail
+     - 7b429f3
+     - 48.20
+     - 14.75
+     - 19.41
+     - 82.36
+   * - final drawing, 32-unit tail, wider StrongARM pair, doubled clock inverter and SR
+       latch gates
+     - 57b9542 with the bench of 7b429f3
+     - 55.02
+     - 14.83
+     - 19.43
+     - 89.28
+
+The drawn comparator misses the specification's 80 uW. The first drawing, which also
+brought the preamp's reset state, degeneration and smaller tail, raised the vdd share by
+8.3 uW. Its wiring (about 26 fF on each preamp output, 13 fF on each latch node, 50 fF on
+the preamp's clock and 60 fF on clkc) is charged at every evaluation. The sizing that
+brought the extracted recovery row under 20 ns at ss_hot raised the vdd share by 6.8 uW
+more. The two steps were not separated further by runs. The
+largest single share is still the preamp's tail, which conducts for the whole 31 ns
+clock-high phase and charges both outputs far past the StrongARM's trip.
+
 Which code the bench converts
 -----------------------------
 

@@ -454,7 +454,8 @@ def stack(drawing, rows, y0, trunks, mirrors):
 # devices are drawn once and mirrored, so that both outputs see the same parasitics.
 
 PAIRS = [("outp", "outn"), ("dp", "dn"), ("sourcep", "sourcen"), ("sp_s", "sn_s"), ("latchn", "latchp"),
-         ("set", "reset"), ("qb", "qi"), ("mid2", "mid1"), ("comp", "qdummy"), ("inp", "inn")]
+         ("set", "reset"), ("qb", "qi"), ("mid2", "mid1"), ("comp", "qdummy"), ("inp", "inn"),
+         ("stackp1", "stackn1"), ("stackp2", "stackn2")]
 PAIRS += [(f"sp{bit}", f"sn{bit}") for bit in range(6)]
 MIRRORS = dict(PAIRS + [(right, left) for left, right in PAIRS])
 
@@ -549,16 +550,25 @@ def driver_rows():
 
 def preamp_rows():
     tail_units = fet_spec(2.0, 1.0, ["tailsrc", "vdd"] * 4 + ["tailsrc"], "vbp")   # 8 of the 32 units
-    switch = fet_spec(8.0, 0.15, ["tailsrc", "tail"], "clkb")
+    switch = fet_spec(8.0, 0.15, ["tailsrc", "tail"], "gate")
     inverter_p = fet_spec(2.0, 0.15, ["vdd", "clkb"], "clkc")
-    tail_row = symmetric("p", centre=[switch], right=[tail_units, tail_units], right_extra=[inverter_p])
+    gate_latch_p = fet_spec(0.5, 0.15, ["vdd", "gate"], "latchp")
+    gate_clock_p = fet_spec(1.0, 0.15, ["vdd", "gate"], "clkc")
+    tail_row = symmetric("p", centre=[switch], right=[gate_latch_p, tail_units, tail_units],
+                         right_extra=[inverter_p, gate_clock_p])
 
     # tail and drain resets with the source degeneration
     tail_reset = fet_spec(0.42, 0.15, ["tail", "vss"], "clkb")
     degeneration = resistor_spec(0.52, 0.57, ("tail", "sourcen"))
     drain_reset = fet_spec(0.42, 0.15, ["dn", "vss"], "clkb")
     inverter_n = fet_spec(1.3, 0.15, ["vss", "clkb"], "clkc")
-    source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset], right_extra=[inverter_n])
+
+    # tail gate stacks, one each side with the latch inputs in mirrored order
+    stack = [fet_spec(1.0, 0.15, ["gate", "stackp1"], "latchp"),
+             fet_spec(1.0, 0.15, ["stackp1", "stackp2"], "latchn"),
+             fet_spec(2.0, 0.15, ["stackp2", "vss"], "clkc")]
+    source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset] + stack,
+                           right_extra=[inverter_n])
 
     # common-centroid pair ABBA (A: inn to dp from sourcep, B: inp to dn from sourcen).
     # The two sides have their own sources, so each letter pair is its own diffusion.
@@ -619,7 +629,7 @@ TRUNKS = {
     "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
     "clkb": (-9, 9), "clk_s": 11, "clkb_s": -11, "clkc": (-15, 15),
     "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
-    "tail": 0, "dp": -2, "dn": 2, "sourcep": -6, "sourcen": 6,
+    "tail": 0, "dp": -2, "dn": 2, "gate": (-17, 17), "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,
     "sp_s": -5.5, "sn_s": 5.5,
     "set": -13, "reset": 13, "qb": -14, "qi": 14, "comp": -16, "qdummy": 16,

@@ -1,4 +1,4 @@
-.subckt preamp inp inn outp outn clkc vbp vdd vss
+.subckt preamp inp inn outp outn clkc latchp latchn vbp vdd vss
 
 * CLOCK INPUT
 XM1 clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the kit inverter, for about 50 fF of clkb wire
@@ -15,7 +15,22 @@ Xtail5 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
 Xtail6 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
 Xtail7 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
 Xtail8 tailsrc vbp vdd preamp_tail_quad $ one of eight quads
-XM3 tail clkb tailsrc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clock switch, 30 mV drop at ss_cold
+XM3 tail gate tailsrc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clock switch, 30 mV drop at ss_cold
+
+* TAIL GATE
+* A NAND of clkc and both StrongARM outputs stops the tail once the latch has decided.
+* Left on, the tail charged both C_out to the cascodes' limit every evaluation.
+* The pull-down is two mirrored stacks, so that latchp and latchn each drive one top
+* and one middle device and see the same load.
+XM19 gate clkc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at reset if the latch has not decided
+XM20 gate latchp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the latch node, turn-off is not timed
+XM21 gate latchn vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the latch node, turn-off is not timed
+XM22 gate latchp stackp1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the latch node
+XM23 stackp1 latchn stackp2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the latch node
+XM24 stackp2 clkc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, since only clkc loads it
+XM25 gate latchn stackn1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the other stack
+XM26 stackn1 latchp stackn2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the other stack
+XM27 stackn2 clkc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the other stack
 
 * INPUT PAIR
 * Each side is four repeated instances (19.2 um2) so that every finger has its own mismatch draw.

@@ -181,6 +181,23 @@ Calibration
   clock comes 2 ns in. On the same extracted netlist at tt (commit 257cf6b's circuit) the
   carries then read 0.682 to 0.706 mV and the span 21.59 mV against 21.52 mV, and a run
   takes 3.2 CPU minutes against 4.2. We did not trace which node held the kick.
+- **Converter power of 82 to 90 uW.** The preamp's tail conducted for the whole high phase
+  of clkc, so every evaluation charged both C_out (about 260 fF each, extracted) far past
+  the StrongARM's trip of about 0.6 V, until the cascodes ran out of headroom. The tail
+  switch's gate is now a NAND of clkc, latchp and latchn, so the tail stops once the latch
+  has decided, and the drains float until the reset devices on clkb clear them. The
+  NAND's pull-down is two mirrored stacks, so that latchp and latchn carry the same load.
+  In the power run at tt on the circuit of commit 30fb640 the converter draws 76.87 uW
+  (analog supply 42.69 uW, controller 14.76 uW, reference 19.41 uW). The added
+  load on the latch nodes and the three-high stack slow the recovery at ss_hot from
+  18.46 to 19.79 ns, against a limit of 20 ns (comparator sign-off run, same commit).
+- **Noise row without a held preamp (open).** The noise testbench holds one comparator
+  with clkc high and its outputs loaded to 0.17 V, and reads the preamp's noise from
+  .noise at that operating point. Its latchp and latchn ports are left open, so at DC the
+  StrongARM has decided, the gated tail is off and the held outputs sit at the loads'
+  0.17 V. The row then read 36300 uV in the noise run at ss_hot on commit 30fb640.
+  The held comparator needs its latch ports held near vdd, as the held latch's are. A
+  gated tail cannot conduct at DC, so the circuit cannot restore the held point itself.
 
 Comparator layout
 -----------------

@@ -24,6 +24,8 @@ rlow low_source trim_low 500
 * HELD PREAMP
 * The clock pin sits high, so the tail conducts, and noiseless 10 kohm loads to 0.17 V on the
 * comparator's outp and outn ports hold the outputs near 0.3 V, about half the latch trip.
+* The latch outputs are held near vdd by noiseless loads, because the tail stops once the
+* latch has decided, and at the operating point it would have.
 * The loads also set an output pole from which the measurement takes C_out. The 500 ohm
 * input resistors are noiseless too, because the DAC capacitance, not a resistor, drives
 * the comparator.
@@ -38,6 +40,8 @@ chold_comp held_comp vss 30f $ wire: route to the controller bridge
 vhold hold 0 0.17
 rhold_p held_outp hold 10k noisy=0
 rhold_n held_outn hold 10k noisy=0
+rheld_latch_p held_latchp vdd 1k noisy=0
+rheld_latch_n held_latchn vdd 1k noisy=0
 
 * HELD LATCH
 * A second comparator with its outp and outn ports driven at the preamp's output level when

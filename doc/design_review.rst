@@ -237,10 +237,12 @@ the one unmet row in its own mismatch sample.
        blocks at 44.6 uW against about 29 uW planned, before layout adds wiring. Code 0
        draws 1.4 pJ more from the reference than code 341.
      - serious
-     - Not closed. The shared bootstrap brought the total to 74.2 uW (vdd 40.0 uW,
-       controller 14.8 uW, vref 19.4 uW), which misses the 72 uW aimed for on the
-       schematic. Power by block and the choice of code are in the power notes. The run
-       over eight codes is not built.
+     - Not closed. The shared bootstrap brought the total to 74.2 uW on the schematic
+       (vdd 40.0 uW, controller 14.8 uW, vref 19.4 uW), which misses the 72 uW aimed
+       for. The drawn comparator then raised it to 89.3 uW, and gating the preamp's tail
+       (E4) brought it to 76.9 uW, under the 80 uW limit with the comparator extracted.
+       Power by block and the choice of code are in the power notes. The run over eight
+       codes is not built.
      - power bench at tt in CI; ``make power-blocks`` for the split by block.
    * - D6
      - CI took 32 minutes on 8 cores and 140 to 146 CPU minutes before convergence,
@@ -349,6 +351,8 @@ ngspice runs at reltol 1e-4 and a 0.2 ns maximum step. The review found no serio
        0.235 pJ an idle clock), against 15 uW in the plan's budget, because the tail
        conducts for the whole 31 ns high phase.
      - minor
-     - The budget row is corrected in the power notes. Gating the tail once the latch
-       has decided was not tried.
-     - power bench at tt and the power notes' split by block.
+     - The tail switch's gate is now a NAND of clkc, latchp and latchn, so the tail
+       stops once the StrongARM has decided. With the drawn comparator the power row
+       went from 89.3 to 76.9 uW at tt. It costs recovery: 19.79 ns at ss_hot on the
+       extracted comparator, against 18.46 ns before and 20 ns allowed.
+     - power bench at tt, recovery bench at every corner (comparator configuration).

@@ -99,14 +99,20 @@ before). Both runs below are at tt, on one thread.
      - 19.43
      - 89.28
 
-The drawn comparator misses the specification's 80 uW. The first drawing, which also
+Before its tail was gated, the drawn comparator missed the specification's 80 uW. The
+first drawing, which also
 brought the preamp's reset state, degeneration and smaller tail, raised the vdd share by
 8.3 uW. Its wiring (about 26 fF on each preamp output, 13 fF on each latch node, 50 fF on
 the preamp's clock and 60 fF on clkc) is charged at every evaluation. The sizing that
 brought the extracted recovery row under 20 ns at ss_hot raised the vdd share by 6.8 uW
-more. The two steps were not separated further by runs. The
-largest single share is still the preamp's tail, which conducts for the whole 31 ns
-clock-high phase and charges both outputs far past the StrongARM's trip.
+more. The two steps were not separated further by runs.
+
+The largest single share was the preamp's tail, which conducted for the whole 31 ns
+clock-high phase and charged both outputs far past the StrongARM's trip. Its switch is
+now driven by a NAND of clkc, latchp and latchn, so the tail stops once the StrongARM has
+decided. The power bench then gives 76.87 uW at tt (vdd 42.69 uW, controller 14.76 uW,
+vref 19.41 uW) at commit 30fb640, under the 80 uW limit but above the 72 uW aimed for.
+The split by block was not run again on the drawn comparator.
 
 Which code the bench converts
 -----------------------------

@@ -248,13 +248,14 @@ the one unmet row in its own mismatch sample.
      - CI took 32 minutes on 8 cores and 140 to 146 CPU minutes before convergence,
        with the converter at 16 to 19 CPU minutes a corner.
      - serious
-     - One bootstrapped gate line per side took 45 % off the cost of each time step.
-       At converged settings the converter now takes 17 to 21 CPU minutes a corner and
-       the power bench 29, against aims of 10 and 20, so CI costs about as much as
-       before but its figures are now converged. The converter and power runs come
-       first in the locked rows, so they start first.
-     - converter and power runs at every corner, CPU minutes in the convergence notes.
-       The whole CI has not been timed again.
+     - Not closed. One bootstrapped gate line per side took 45 % off the cost of each
+       time step, the calibration and trim benches search with fewer resets and shorter
+       runs, and the power bench starts from the operating point. On converged settings,
+       with the comparator extracted, the CI run at commit 3ddb8b2 took 29.4 minutes on
+       8 cores and about 214 CPU minutes (converter 18 to 22 a corner, power 23,
+       calibration 1.9 to 2.3 a sample, trim 2.5 to 2.9 a corner), over the 200 aimed for.
+     - the whole CI timed once on 8 cores, CPU minutes from the machine's counters and
+       each run folder's times.
    * - D7
      - The noise estimate's latch term was a fixed constant, and the noise bench built the
        comparator from its leaf cells, which would stay schematic after drawing.

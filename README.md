@@ -52,31 +52,68 @@ reset and calibration.
 | Controller | rtl/wescal_controller.sv |
 | d_cosim wrapper and bridges | rtl/wescal_cosim.sv, spice/controller_cosim.spice |
 
+## Drawn comparator
+
+![Drawn comparator](doc/comparator_layout.png)
+
+The comparator (bias, preamp, trim array, StrongARM and SR latch) is drawn as one cell by
+layout/comparator.py, a klayout.db script. `make layout` writes build/gds/comparator.gds,
+and `make picture` redraws the picture above, which is generated and committed with its
+script. signoff/comparator.toml holds the cell to the kit's KLayout and Magic DRC, to LVS
+with Magic and netgen, and runs the recovery bench on the extracted netlist at the four
+corners. signoff/wescal.toml lists the comparator as a drawn leaf, so every bench that
+holds it simulates the extracted netlist, except noise_schematic.
+
+Devices stand in rows about a vertical axis. Sources and drains drop on met1 into
+channels of met2 tracks, gates rise into the channel above, and nets that leave a channel
+climb on met3 trunks placed by hand. Every finger has the width of one schematic device,
+because the models are binned by width.
+
+- The input pair is common-centroid, A B B A, each letter two 13.7 um fingers sharing a
+  drain, with a dummy finger wholly on vdd at each end of the row.
+- Everything on outp is drawn left and mirrored right for outn: cascode, C_out, the trim
+  groups and the output reset.
+- The StrongARM's input pair sits either side of a shared tail column, and its
+  cross-coupled devices, its resets and the SR latch's inputs are mirrored the same way.
+- Each channel has supply tracks at its edges, so that no clock runs beside an output.
+
+| Figure (extracted, comparator configuration in the CI run named under Results) | Value |
+|---|---|
+| Size | 27,601 um² |
+| Devices matched by LVS | 283 devices, 16 ports |
+| Wiring capacitance | 1702 fF |
+
 ## Results
 
-The figures below are from the `signoff run signoff/wescal.toml` inside one run of
-`.ci/run` on a fresh clone at commit 6f3dc04, copied from its spec/table.md. Every figure
-is from the schematic (transistors with estimated wire loads). No block is drawn yet, so
-no figure is extracted, and the real-number model does not exist yet. The noise figures
-are estimates from .noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.
+The figures below are from the `signoff run` of signoff/wescal.toml and
+signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit 3ddb8b2,
+copied from their spec/table.md. The comparator is simulated from its extracted layout in
+every bench but noise_schematic, and every other block from its schematic with estimated
+wire loads. The real-number model does not exist yet. The noise figures are estimates from
+.noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion at tt, worst code error of six | at most 2 LSB | 0 LSB | tt | schematic | met |
-| Conversion at every corner | at most 2 LSB | 1 LSB | ss_hot | schematic | met |
-| Calibration time | at most 48 clocks | 41 clocks | every corner | schematic with logic | met |
-| Bias start-up | at most 1 us | 0.56 us | ss_hot | schematic | met |
-| Recovery, 1.2 mV after 100 mV | at most 20 ns | 10.7 ns | ss_hot | schematic | met |
-| Untrimmed offset inside the trim range | at least 0 mV | 12.3 mV | ss_hot sample 6 | schematic | met |
-| Residual offset after calibration | within 1.5 mV | -1.96 mV | ss_hot sample 9 | schematic | missed, open |
-| Trim reach from code 32 | at least 20 mV | 20.27 mV | ss_cold | schematic | met |
-| Trim step | at most 0.8 mV | 0.786 mV | tt | schematic | met |
-| Comparator noise (estimate) | at most 250 uV | 133 uV | ss_hot | schematic | met |
-| Power at 1 MS/s | at most 80 uW | 79.0 uW | tt | schematic with synthesised logic | met |
-| Kickback (stretch) | at most 0.25 LSB | 4e-5 LSB | ff_cold | schematic | met |
+| Conversion at tt, worst code error of six | at most 2 LSB | 0 LSB | tt | transistors, comparator extracted | met |
+| Conversion at every corner | at most 2 LSB | 0 LSB | every corner | transistors, comparator extracted | met |
+| Calibration time | at most 48 clocks | 41 clocks | every corner | transistors with logic | met |
+| Bias start-up | at most 1 us | 0.59 us | ss_hot | transistors | met |
+| Power at 1 MS/s | at most 80 uW | 76.9 uW | tt | transistors with synthesised logic, comparator extracted | met |
+| Recovery, 1.2 mV after 100 mV | at most 20 ns | 19.79 ns | ss_hot | extracted | met |
+| Untrimmed offset inside the trim range | at least 0 mV | 12.3 mV | ss_hot sample 9 | extracted | met |
+| Residual offset after calibration | within 1.5 mV | -0.77 mV | ff_cold sample 4 | extracted | met |
+| Trim reach from code 32 | at least 20 mV | 18.96 mV | ss_hot | extracted | missed, open |
+| Trim step | at most 0.8 mV | 1.09 mV | ss_hot | extracted | missed, open |
+| Comparator noise (estimate) | at most 250 uV | 92.1 uV | ss_hot | extracted | met |
+| Comparator noise (estimate) | at most 250 uV | no value | ss_hot | schematic | not measured, open |
+| Kickback (stretch) | at most 0.25 LSB | 1.8e-6 LSB | ff_cold | extracted | met |
+| Comparator DRC, LVS, extraction and planted layout fault | clean, match, caught | | | drawn | met |
 | SNDR, model agreement, logic bench, reset test, flow | | | | | not built, open |
 
-The open items, with their reasons, are listed in signoff/pending.
+The trim rows at ss_hot and noise_schematic were met before the preamp's tail was gated
+to bring power under 80 uW. The gated tail slows the latch at ss_hot and stops the tail
+at the benches' operating points, and neither bench was adapted to it in time. The open
+items, with their reasons, are listed in signoff/pending.
 
 ## Set-up
 

@@ -248,12 +248,12 @@ the one unmet row in its own mismatch sample.
      - CI took 32 minutes on 8 cores and 140 to 146 CPU minutes before convergence,
        with the converter at 16 to 19 CPU minutes a corner.
      - serious
-     - Not closed. One bootstrapped gate line per side took 45 % off the cost of each
-       time step, the calibration and trim benches search with fewer resets and shorter
-       runs, and the power bench starts from the operating point. On converged settings,
-       with the comparator extracted, the CI run at commit 3ddb8b2 took 29.4 minutes on
-       8 cores and about 214 CPU minutes (converter 18 to 22 a corner, power 23,
-       calibration 1.9 to 2.3 a sample, trim 2.5 to 2.9 a corner), over the 200 aimed for.
+     - One bootstrapped gate line per side took 45 % off the cost of each time step, the
+       calibration and trim benches search with fewer resets and shorter runs, and the
+       power bench starts from the operating point. On converged settings, with the
+       comparator extracted, the CI run at commit 10fb604 took 27.3 minutes on 8 cores and
+       194 CPU minutes (converter 18 to 22 a corner, power 23, calibration 1.9 to 2.3 a
+       sample, trim 2.5 to 2.9 a corner), within the 200 aimed for but with little room.
      - the whole CI timed once on 8 cores, CPU minutes from the machine's counters and
        each run folder's times.
    * - D7

@@ -97,8 +97,11 @@ let signs[1] = -1
 * INTEGRATION TIME, GAIN AND LATCH WINDOW
 * Two runs at +1 mV and -1 mV. The preamp gain is the change of the output difference at
 * the latch trip over 2 mV, and t_int runs from the second clkc edge to the trip. The latch
-* window starts when the latch outputs' common mode has fallen 2 % below its precharge. It
-* is the shortest window that can be argued for, so the latch term errs high.
+* window starts when the latch outputs' common mode has fallen 2 % below its level 1 ns after
+* the clock edge. At the clock edge the tail gate's latch-driven devices form their channels
+* from the latch nodes and pull them down, by 170 mV on the schematic at ss_hot and by 115 mV
+* on the extracted comparator (Design review, section Review of the drawn comparator). The
+* window is the shortest that can be argued for, so the latch term errs high.
 save v(clkc) v(vdd) v(outp) v(outn) v(latchp) v(latchn)
 let index = 0
 repeat 2
@@ -108,15 +111,17 @@ repeat 2
   alter vnegative dc = $&negative_level
   tran 0.05n 100n
   let half_supply = v(vdd)[0]/2
-  let leave_level = 0.98*v(vdd)[0]
   let latch_common = (v(latchp) + v(latchn))/2
   meas tran clock_edge when v(clkc)=$&half_supply rise=2
+  let settle_time = clock_edge + 1n
+  meas tran latch_settled find latch_common at=$&settle_time
+  let leave_level = 0.98*latch_settled
   if index = 0
     meas tran trip when v(latchn)=$&half_supply fall=1 from=$&clock_edge
   else
     meas tran trip when v(latchp)=$&half_supply fall=1 from=$&clock_edge
   end
-  meas tran leave when latch_common=$&leave_level fall=1 from=$&clock_edge
+  meas tran leave when latch_common=$&leave_level fall=1 from=$&settle_time
   meas tran output_p find v(outp) at=$&trip
   meas tran output_n find v(outn) at=$&trip
   let difference[index] = output_p - output_n

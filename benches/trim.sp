@@ -48,6 +48,10 @@ rhold_p outp hold_p 1e12
 rhold_n outn hold_n 1e12
 vhold_p hold_p 0 dc 0.3 ac 0
 vhold_n hold_n 0 dc 0.3 ac 0
+* The latch outputs are held near vdd at the held point too, because the tail stops once the
+* latch has decided, and at the operating point it would have.
+rhold_latch_p latchp vdd 1e12
+rhold_latch_n latchn vdd 1e12
 
 * UNIT CAPACITANCE
 * One trim unit in each state, swept by a small signal at mid-ramp, gives C_unit for the ratio.
@@ -78,8 +82,6 @@ let c_out_ff = 0
 let c_out_p = 0
 let c_out_n = 0
 let latch_delay_ns = 0
-let pair_source_v = 0
-let pair_drain_v = 0
 let cascode_drain_v = 0
 let offset_mv = 0
 let offset_code_0_mv = 0
@@ -101,7 +103,9 @@ save v(comp) v(vdd)
 
 * COARSE SEARCH
 * Codes 0, 32 and 63 over 80 mV in fourteen halvings, 0.005 mV.
-* Each run is one evaluation. The input moves by alter, because a reset costs more than the run.
+* Each run is one evaluation, read at 33 ns, as the clock falls, when the controller reads it.
+* A decision near the flip point takes most of the half clock at ss_hot, and a read before it
+* settles biases the flip point. The input moves by alter, because a reset costs more than the run.
 * The code is applied from the operating point, because a code switched on inside the run
 * left its kick on the drawn comparator's outputs at the first clock.
 * The inputs straddle 0.6 V, which is vref/2 at every corner.
@@ -119,7 +123,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 22n 0 0.05n
+      tran 0.05n 33n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -155,7 +159,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 22n 0 0.05n
+      tran 0.05n 33n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -207,25 +211,23 @@ let positive_level = 0.6 + (offsets[10] + 1.2m)/2
 let negative_level = 0.6 - (offsets[10] + 1.2m)/2
 alter vpositive dc = $&positive_level
 alter vnegative dc = $&negative_level
-save v(comp) v(vdd) v(clkc) v(outp) v(latchn) v(xcomparator.xpreamp.sourcep) v(xcomparator.xpreamp.dp)
+save v(comp) v(vdd) v(clkc) v(outp) v(latchn)
 tran 0.05n 116n 0 0.05n
 let half_supply = v(vdd)[0]/2
 let supply_level = v(vdd)[0]
 meas tran clock_edge when v(clkc)=$&half_supply rise=2
 meas tran latch_fire when v(latchn)=$&half_supply fall=1 from=$&clock_edge
-meas tran pair_source find v(xcomparator.xpreamp.sourcep) at=$&latch_fire
-meas tran pair_drain find v(xcomparator.xpreamp.dp) at=$&latch_fire
 meas tran cascode_drain find v(outp) at=$&latch_fire
 let latch_delay_ns = (latch_fire - clock_edge)*1e9
-let pair_source_v = pair_source
-let pair_drain_v = pair_drain
 let cascode_drain_v = cascode_drain
 
 * HELD POINT
-* With the clock held high and both outputs held at 0.3 V, mid-ramp, the hold sources carry
-* the tail current, and their admittance gives C_out at code 32.
+* With the clock held high, both outputs held at 0.3 V, mid-ramp, and the latch outputs held
+* 1 kohm below vdd, the hold sources carry the tail current, and their admittance gives C_out at code 32.
 alter rhold_p = 1
 alter rhold_n = 1
+alter rhold_latch_p = 1k
+alter rhold_latch_n = 1k
 alter @vclock[pulse] = [ $&supply_level $&supply_level 0 0.2n 0.2n 1 2 ]
 save i(vhold_p) i(vhold_n) i(vunit_on) i(vunit_off)
 op
@@ -264,8 +266,6 @@ echo "c_out_ff = $&c_out_ff"
 echo "c_unit_ff = $&c_unit_ff"
 echo "unit_ratio_pct = $&unit_ratio_pct"
 echo "latch_delay_ns = $&latch_delay_ns"
-echo "pair_source_v = $&pair_source_v"
-echo "pair_drain_v = $&pair_drain_v"
 echo "cascode_drain_v = $&cascode_drain_v"
 .endc
 .end

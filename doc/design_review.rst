@@ -357,3 +357,37 @@ ngspice runs at reltol 1e-4 and a 0.2 ns maximum step. The review found no serio
        went from 89.3 to 76.9 uW at tt. It costs recovery: 19.79 ns at ss_hot on the
        extracted comparator, against 18.46 ns before and 20 ns allowed.
      - power bench at tt, recovery bench at every corner (comparator configuration).
+
+Review of the drawn comparator
+------------------------------
+
+Found while mending the trim and noise benches for the gated tail, by transient runs of
+the noise bench's clocked comparator at ss_hot with 0.5 mV of input, on the schematic
+and on the extracted comparator, and once on a schematic copy with the stacks reordered.
+These runs were made while working and are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Case
+     - Failing case in the drawn comparator
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - In each stack of the preamp's tail gate the latch-driven devices sit above the
+       clkc device. When clkc rises their sources fall from about vdd less a threshold to
+       vss, and their channels take their charge from the latch nodes: both StrongARM
+       outputs drop from 1.62 V to 1.45 V on the schematic at ss_hot and to 1.50 V on the
+       extracted comparator, where latchp and latchn then differ by 16 to 18 mV before the
+       preamp's outputs have risen. With the clkc device at the top of each stack the
+       schematic's latch nodes stay at 1.625 V.
+     - minor
+     - Not fixed. The difference between the latch nodes is a fixed offset that the trim
+       search measures and removes, and the common-mode drop speeds the decision: the
+       reordered schematic took 15.15 ns in the recovery bench at ss_hot against 15.07 ns,
+       and the extracted comparator has 0.21 ns of room there. The noise bench's latch
+       window starts from the level 1 ns after the clock edge, so that the drop does not
+       lengthen it.
+     - noise and noise_schematic benches at every corner; trim bench (offset at code 32).

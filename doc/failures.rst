@@ -283,3 +283,20 @@ Comparator layout
   tap (Magic's LU.2 and LU.3). Taps are placed every 13 um along a row.
 - **A stale GDS was signed off.** A script error left the old build/gds/comparator.gds in
   place, and signoff judged it. The Makefile deletes a target whose recipe fails.
+- **Trim read before the latch settled.** Once the preamp's tail was gated, the trim bench
+  at ss_hot read the flip at code 32 as -1.60 mV against -0.3 mV before, and gave a span of
+  18.96 mV and a largest step of 1.09 mV (CI run at commit 3ddb8b2). Each search step read
+  the comparator 20 ns after the clock edge, and near its flip point the latch took about
+  as long, so a decision not yet made was read as the previous one. The bench now reads
+  at 33 ns, as the clock falls, when the controller reads it: at ss_hot the flip at code
+  32 is -0.54 mV, the span 20.66 mV and the largest step 0.674 mV (trim bench at ss_hot,
+  run while working on the extracted comparator). The held point also holds the latch
+  outputs near vdd, so that the tail conducts there, and the bench no longer probes the
+  preamp's internal nets, which the extracted netlist does not name.
+- **Noise window not found on the schematic.** The schematic copy of the noise bench gave
+  no value at ss_hot, because its latch window began when the latch's common mode fell
+  2 % below vdd, and the clock edge had already pulled it lower (Design review, case G1).
+  The window now starts 2 % below the level 1 ns after the clock edge: noise_schematic at
+  ss_hot is 118 uV (latch term 56.2 uV over a 1.33 ns window) and the extracted noise
+  97.8 uV (latch term 35.2 uV over 2.25 ns), against 250 uV, in a run of both benches
+  at ss_hot while working.

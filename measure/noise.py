@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.waveform import WaveformError, read_figure
+
 BOLTZMANN = 1.380649e-23
 HOLD_OHMS = 10e3  # rhold_p and rhold_n in benches/noise.sp
 
@@ -77,19 +79,6 @@ def noise_terms(frequency, inoise, onoise, t_int, gain, kelvin, latch_spectrum, 
             "c_out_ff": c_out * 1e15, "noise_uv": total * 1e6}
 
 
-def read_log_figure(text, name):
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise NoiseError(f"expected one line '{name} = number' in the ngspice output, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise NoiseError(f"{name} = {found[0]} is not a number") from error
-    if not math.isfinite(value):
-        raise NoiseError(f"{name} is not finite")
-    return value
-
-
 def kelvin_from_environment():
     try:
         return float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -128,12 +117,12 @@ def main(argv=None):
             text = run_schematic(Path.cwd(), folder, os.environ["SIGNOFF_HEADER"])
         else:
             text = (folder / "run.log").read_text()
-        t_int = read_log_figure(text, "t_int_ns") * 1e-9
-        t_latch = read_log_figure(text, "t_latch_ns") * 1e-9
-        gain = read_log_figure(text, "preamp_gain")
+        t_int = read_figure(text, "t_int_ns") * 1e-9
+        t_latch = read_figure(text, "t_latch_ns") * 1e-9
+        gain = read_figure(text, "preamp_gain")
         terms = noise_terms(*read_spectrum(folder / SPECTRUM_FILE), t_int, gain, kelvin_from_environment(),
                             read_spectrum(folder / LATCH_SPECTRUM_FILE), t_latch)
-    except (KeyError, OSError, NoiseError) as error:
+    except (KeyError, OSError, NoiseError, WaveformError) as error:
         print(f"measure.noise: {error}", file=sys.stderr)
         return 1
     print("Comparator noise is an estimate: .noise at held points of the preamp and of the latch, each "

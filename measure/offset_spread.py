@@ -4,25 +4,14 @@ import re
 import sys
 from pathlib import Path
 
+from measure.waveform import WaveformError, read_figure
+
 RUN_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 FIGURES = ("offset_before_mv", "range_margin_mv")
 
 
 class SpreadError(Exception):
     pass
-
-
-def read_figure(text, name):
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise SpreadError(f"expected one line '{name} = number', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise SpreadError(f"{name} = {found[0]} is not a number") from error
-    if not math.isfinite(value):
-        raise SpreadError(f"{name} is not finite")
-    return value
 
 
 def read_runs(folder):
@@ -35,7 +24,7 @@ def read_runs(folder):
         text = log.read_text()
         try:
             figures = {name: read_figure(text, name) for name in FIGURES}
-        except SpreadError as error:
+        except WaveformError as error:
             raise SpreadError(f"{log}: {error}") from error
         runs.setdefault(match["corner"], {})[int(match["sample"])] = figures
     if not runs:

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -68,3 +69,15 @@ def finite(value, name):
     if value is None or not math.isfinite(value):
         raise WaveformError(f"{name} has no finite value")
     return value
+
+
+def read_figure(text, name):
+    """The value of the one line 'name = number' in an ngspice output."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise WaveformError(f"expected one line '{name} = number', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise WaveformError(f"{name} = {found[0]} is not a number") from error
+    return finite(value, name)

@@ -40,7 +40,7 @@ XM4 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.9
 XM5 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
 XM6 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
 XM7 dp inn sourcep vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
-XM8 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98
+XM8 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ as XM4, the other side of the pair
 XM9 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
 XM10 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers
 XM11 dn inp sourcen vdd sky130_fd_pr__pfet_01v8_lvt W=13.7 L=0.35 ad=3.973 as=3.973 pd=27.98 ps=27.98 $ one of four fingers

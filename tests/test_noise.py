@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import noise
+from measure.waveform import WaveformError, read_figure
 
 KELVIN = 358.15
 
@@ -138,12 +139,11 @@ def test_zero_or_nan_density_fails(tmp_path, bad):
 
 
 def test_log_figure_read_once():
-    assert noise.read_log_figure("t_int_ns = 9.1\npreamp_gain = 8.2\n", "t_int_ns") == pytest.approx(9.1)
-    assert noise.read_log_figure("t_int_ns = 9.1\nt_latch_ns = 1.5\n", "t_latch_ns") == pytest.approx(1.5)
-    with pytest.raises(noise.NoiseError):
-        noise.read_log_figure("preamp_gain = 8.2\n", "t_int_ns")
-    with pytest.raises(noise.NoiseError):
-        noise.read_log_figure("t_int_ns = 9.1\nt_int_ns = 9.2\n", "t_int_ns")
+    assert read_figure("t_int_ns = 9.1\npreamp_gain = 8.2\n", "t_int_ns") == pytest.approx(9.1)
+    assert read_figure("t_int_ns = 9.1\nt_latch_ns = 1.5\n", "t_latch_ns") == pytest.approx(1.5)
+    for text in ("preamp_gain = 8.2\n", "t_int_ns = 9.1\nt_int_ns = 9.2\n", "t_int_ns = nan\n", "t_int_ns = fast\n"):
+        with pytest.raises(WaveformError):
+            read_figure(text, "t_int_ns")
 
 
 def test_main_fails_without_files(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-.PHONY: all demo test clean layout picture comparator_300 sine power-blocks crossings
+.PHONY: all demo test clean layout picture comparator_300 sine power-blocks power-codes crossings
 .DELETE_ON_ERROR:
 
 all: rtl layout
@@ -46,12 +46,20 @@ power-blocks: all
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/power_blocks/spice OMP_NUM_THREADS=1 \
 		python3 benches/power_blocks.py build/signoff/power_blocks/spec/power/tt
 
+# The eight codes of a full-scale sine's midpoint rule (measure.power_codes) and code 0,
+# the worst by charge arithmetic; the bench's own code 341 is the power row's.
+POWER_CODES = 0,10,86,227,412,611,796,937,1013
+power-codes: all
+	signoff sim signoff/wescal.toml power --corner tt --at code=$(POWER_CODES) -j 8 --out build/signoff/power_codes
+	python3 -m measure.power_codes build/signoff/power_codes/spec/power
+
 # Each block's shortest bench at the corners that the specification's ranges allow beyond
-# the four of the sign-off run.
+# the four of the sign-off run, and the whole converter with its calibration, without
+# mismatch.
 CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives
 crossings: all
-	signoff sim crossings/crossings.toml trim recovery kickback noise sampler dac bootstrap sag \
-		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+	signoff sim crossings/crossings.toml converter calibration trim recovery kickback noise sampler dac \
+		bootstrap sag --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -72,8 +72,8 @@ def finite(value, name):
 
 
 def read_figure(text, name):
-    """The value of the one line 'name = number' in an ngspice output."""
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    """The value of the one line 'name = number' in an ngspice output, echoed or measured."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(found) != 1:
         raise WaveformError(f"expected one line '{name} = number', found {len(found)}")
     try:

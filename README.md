@@ -134,6 +134,7 @@ the open list in signoff/pending, which CI prints.
 | `make comparator_300` | the comparator alone over 300 mismatch samples at ss_hot and ff_cold, then the offset's mean and sigma and the smallest distance inside the trim range at each corner |
 | `make sine` | the transistor sine run at tt and ss_cold, outside CI |
 | `make power-blocks` | the power bench at tt, then its split by block from a copy of the deck with sense sources |
+| `make power-codes` | the power bench at tt for the eight codes of a full-scale sine's midpoint rule and for code 0, then the sine's mean and the worst code, outside CI |
 
 `make` alone builds the d_cosim library (build/rtl/wescal_cosim.so), the synthesised
 controller netlist (build/rtl/wescal_controller.spice) and the comparator's layout.

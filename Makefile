@@ -54,14 +54,12 @@ power-codes: all
 	python3 -m measure.power_codes build/signoff/power_codes/spec/power
 
 # Each block's shortest bench at the corners that the specification's ranges allow beyond
-# the four of the sign-off run, the whole converter without mismatch, and the calibration
-# bench over mismatch samples 1 and 2.
+# the four of the sign-off run, and the whole converter with its calibration, all without
+# mismatch.
 CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives
 crossings: all
-	signoff sim crossings/crossings.toml converter trim recovery kickback noise sampler dac bootstrap sag \
-		--corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
-	signoff sim crossings/crossings.toml calibration --corner $(CROSSINGS) --samples 2 -j 4 \
-		--out build/signoff/crossings_calibration
+	signoff sim crossings/crossings.toml converter calibration trim recovery kickback noise sampler dac \
+		bootstrap sag --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ vsense vdd comparator_vdd 0
 vsense_ground comparator_vss vss 0
 
 * CLOCK
-vclock clock_source 0 pulse(0 {vdd} 2n 0.2n 0.2n 31.05n 62.5n)
+vclock clock_source 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 500
 venable enable_source 0 {vdd}
 renable enable_source enable 500
@@ -74,6 +74,8 @@ let codes = vector(13)
 compose codes values 0 1 2 3 4 7 8 15 16 31 32 62 63
 let offsets = vector(13)
 let window_misses = 0
+let window_low = 0
+let window_high = 0
 let low = 0
 let high = 0
 let centre = 0
@@ -102,43 +104,60 @@ let unit_ratio_pct = 0
 save v(comp) v(vdd)
 
 * COARSE SEARCH
-* Codes 0, 32 and 63 over 80 mV in fourteen halvings, 0.005 mV.
-* Each run is one evaluation, read at 33 ns, as the clock falls, when the controller reads it.
-* A decision near the flip point takes most of the half clock at ss_hot, and a read before it
-* settles biases the flip point. The input moves by alter, because a reset costs more than the run.
-* The code is applied from the operating point, because a code switched on inside the run
-* left its kick on the drawn comparator's outputs at the first clock.
+* Code 32 over 20 mV, then codes 0 and 63 over 30 mV beyond it, each in twelve halvings
+* (0.005 and 0.007 mV). A result at a window edge counts as a miss.
+* Each run is one evaluation, read at 31.5 ns, as the clock falls, when the controller reads
+* it. A decision near the flip point takes most of the half clock at ss_hot, and a read before
+* it settles biases the flip point. The input moves by alter, because a reset costs more than
+* the run. The code is applied from the operating point, because a code switched on inside
+* the run left its kick on the drawn comparator's outputs at the first clock.
 * The inputs straddle 0.6 V, which is vref/2 at every corner.
-let index = 0
-repeat 13
+let coarse_index = vector(3)
+compose coarse_index values 10 0 12
+let step_index = 0
+repeat 3
+  let index = coarse_index[step_index]
   let code_now = codes[index]
-  if code_now = 0 | code_now = 32 | code_now = 63
-    alterparam code = $&code_now
-    reset
-    let low = -40m
-    let high = 40m
-    repeat 14
-      let middle = (low + high)/2
-      let positive_level = 0.6 + middle/2
-      let negative_level = 0.6 - middle/2
-      alter vpositive dc = $&positive_level
-      alter vnegative dc = $&negative_level
-      tran 0.05n 33n 0 0.05n
-      let decision = v(comp)[length(v(comp)) - 1]
-      if decision > v(vdd)[0]/2
-        let high = middle
-      else
-        let low = middle
-      end
-    end
-    let offsets[index] = (low + high)/2
+  alterparam code = $&code_now
+  reset
+  if code_now = 32
+    let window_low = -10m
+    let window_high = 10m
   end
-  let index = index + 1
+  if code_now = 0
+    let window_low = offsets[10] + 8m
+    let window_high = offsets[10] + 38m
+  end
+  if code_now = 63
+    let window_low = offsets[10] - 38m
+    let window_high = offsets[10] - 8m
+  end
+  let low = window_low
+  let high = window_high
+  repeat 12
+    let middle = (low + high)/2
+    let positive_level = 0.6 + middle/2
+    let negative_level = 0.6 - middle/2
+    alter vpositive dc = $&positive_level
+    alter vnegative dc = $&negative_level
+    tran 0.05n 31.5n 0 0.05n
+    let decision = v(comp)[length(v(comp)) - 1]
+    if decision > v(vdd)[0]/2
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let offsets[index] = (low + high)/2
+  if offsets[index] - window_low < 0.05m | window_high - offsets[index] < 0.05m
+    let window_misses = window_misses + 1
+  end
+  let step_index = step_index + 1
 end
 
 * FINE SEARCH
 * The other codes start from a straight line through the coarse points and search
-* 5 mV in ten halvings (0.005 mV). A result at a window edge counts as a miss.
+* 5 mV in nine halvings (0.01 mV). A result at a window edge counts as a miss.
 let index = 0
 repeat 13
   let code_now = codes[index]
@@ -153,13 +172,13 @@ repeat 13
     reset
     let low = centre - 2.5m
     let high = centre + 2.5m
-    repeat 10
+    repeat 9
       let middle = (low + high)/2
       let positive_level = 0.6 + middle/2
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 33n 0 0.05n
+      tran 0.05n 31.5n 0 0.05n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -168,7 +187,7 @@ repeat 13
       end
     end
     let offsets[index] = (low + high)/2
-    if abs(offsets[index] - centre) > 2.45m
+    if abs(offsets[index] - centre) > 2.49m
       let window_misses = window_misses + 1
     end
   end

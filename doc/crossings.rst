@@ -47,7 +47,8 @@ build/signoff/crossings_dac``
 
 Every run finished and printed every figure. The runs took 0.5 to 0.7 minutes each for
 the sampler, 0.9 to 1.0 for the dac and 1.2 to 1.8 for the bootstrap, as wall time of a
-single-thread run.
+single-thread run. ``make crossings`` at commit 82579b1 ran the three benches again, and
+each of the 132 figures in the tables below came out within 0.2 % of them.
 
 Sampler
 ~~~~~~~
@@ -467,57 +468,144 @@ and the MSB plate's shift at that moment (``plate_shift_mv``).
 Comparator
 ----------
 
-The comparator's benches ran once at the four crossings on the extracted comparator, at
-commit 57b9542 (the drawn comparator with the 32-unit tail), with
-``signoff sim crossings/crossings.toml trim recovery kickback noise --corner
-ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives -j 4``. Every run
-finished and every row held. The trim bench is the one that applies its code from the
-operating point.
+The comparator's benches ran once at the four crossings on the extracted comparator at
+commit 82579b1, by ``make crossings``. In that run the trim bench's four runs exceeded
+its time-out of 5 minutes, which held only while the cores were shared with other long
+runs, and gave no figure. The bench's time-out was raised to 10 minutes, and the trim
+bench alone, as committed at commit 4dd284e, ran again at the crossings:
+
+``signoff sim crossings/crossings.toml trim --corner
+ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 -j 4
+--out build/signoff/crossings_trim``
+
+Every row held.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (limit)
+   * - Figure
      - ss_cold_high_supply
      - ff_hot_low_supply
      - ss_low_passives
      - ff_high_passives
    * - trim span, mV (at least 20)
-     - 20.15
-     - 23.05
-     - 21.44
-     - 24.14
+     - 20.21
+     - 23.22
+     - 21.51
+     - 24.24
    * - largest trim step, mV (at most 0.8)
-     - 0.660
-     - 0.753
+     - 0.657
+     - 0.754
      - 0.699
-     - 0.786
-   * - offset at code 32, mV
-     - -0.27
-     - -0.35
-     - -0.28
-     - -0.22
-   * - tail current, uA
+     - 0.791
+   * - offset at code 32 (mV)
+     - -0.46
+     - -0.65
+     - -0.52
+     - -0.52
+   * - tail current at the held point (uA)
      - 36.7
      - 25.5
      - 49.1
      - 27.6
    * - recovery, ns (at most 20)
-     - 13.17
-     - 14.24
-     - 11.09
-     - 12.79
-   * - kickback, LSB (at most 0.25)
-     - 1.7e-5
-     - 1.7e-6
-     - 1.4e-5
-     - 7.9e-6
+     - 13.87
+     - 15.19
+     - 12.12
+     - 13.61
    * - noise estimate, uV (at most 250)
-     - 74.8
-     - 115.2
-     - 77.0
-     - 117.4
+     - 74.4
+     - 114.7
+     - 76.0
+     - 115.4
+   * - kickback, LSB (at most 0.25)
+     - 5.2e-07
+     - 1.9e-07
+     - 2.2e-06
+     - 3.4e-07
 
-The span at ss_cold_high_supply (20.15 mV) and the step at ff_high_passives (0.786 mV)
-are the two figures nearest their limits. The converter and calibration benches, which
-carry the bias's start-up and the offsets, were not run at the crossings.
+The span at ss_cold_high_supply (20.21 mV against 20 mV) and the step at
+ff_high_passives (0.791 mV against 0.8 mV) are the two figures nearest their limits.
+
+Converter and calibration
+-------------------------
+
+The converter and calibration benches ran in the same ``make crossings`` run at commit
+82579b1, without mismatch. Every conversion came out at its ideal code, and calibration
+took 41 clocks and found trim code 31 at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_low_passives
+     - ff_high_passives
+   * - worst code error of six, LSB (at most 2)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - calibration, clocks (at most 48)
+     - 41
+     - 41
+     - 41
+     - 41
+   * - bias start-up, us (at most 1)
+     - 0.339
+     - 0.468
+     - 0.221
+     - 0.543
+   * - trim code found
+     - 31
+     - 31
+     - 31
+     - 31
+   * - offset before trim (mV)
+     - 0.41
+     - 0.64
+     - 0.53
+     - 0.53
+   * - residual offset, mV (within 1.5)
+     - -0.16
+     - -0.07
+     - -0.16
+     - -0.26
+   * - residual, first decision after idle clocks (mV)
+     - -0.19
+     - -0.09
+     - -0.19
+     - -0.23
+   * - distance inside the trim range, mV (at least 0)
+     - 20.51
+     - 23.32
+     - 21.68
+     - 24.49
+
+Reference sag
+-------------
+
+The sag bench ran in the same run. The charge through the off top switches, aimed
+below 0.01 LSB, reaches 0.025 LSB at ff_hot_low_supply, as in Reference sag, and
+0.055 LSB at ff_high_passives, which Reference sag does not list. Both are hot and fast;
+the two slow crossings stay below 1e-4 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_low_passives
+     - ff_high_passives
+   * - lowest top plate (V)
+     - -0.269
+     - -0.194
+     - -0.214
+     - -0.252
+   * - charge through the off top switches (LSB)
+     - 7.7e-05
+     - 0.025
+     - 3.4e-05
+     - 0.055

@@ -275,8 +275,11 @@ the one unmet row in its own mismatch sample.
        scale for sixteen frames after calibration and fits it (measure.sine). At tt,
        commit d303d8e, the residual is 0.27 LSB rms and 0.42 LSB worst, 62.3 dB, and
        the effective sampling instant lies 5.68 ns after the controller's track edge
-       (40.6 CPU minutes). The ss_cold run was started and stopped unfinished.
-     - ``make sine``, outside CI, run at tt only.
+       (40.6 CPU minutes). At ss_cold, on the extracted comparator at commit 82579b1,
+       the residual is 0.25 LSB rms and 0.56 LSB worst, 63.0 dB, and the sampling
+       instant lies 7.79 ns after the track edge (59 minutes of wall time on one thread,
+       sharing the cores with other runs).
+     - ``make sine``, outside CI, run at tt and ss_cold.
    * - T1
      - The trim step was 0.786 mV at tt against 0.8 mV and the reach 20.27 mV at ss_cold
        against 20 mV, too close for the wiring that the drawn comparator adds on outp and

@@ -118,7 +118,9 @@ time of each single-thread run, taken from its run folder.
 The charge stays below 0.01 LSB at the four sign-off corners, at 0.0027 LSB or less,
 but reaches 0.025 LSB at the crossing ff_hot_low_supply, although that corner's plate
 stays above -0.2 V. The lowest plate is below -0.2 V at tt, ss_cold and ff_cold. So
-neither aim is met at every corner.
+neither aim is met at every corner. A later run of every crossing (Crossings, section
+Reference sag, commit 82579b1) gave 0.055 LSB at ff_high_passives (ff, 1.98 V, 85 C,
+high passives), with the plate at -0.252 V, the largest charge found so far.
 
 Where the charge goes at ff_hot_low_supply
 ------------------------------------------

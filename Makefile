@@ -47,10 +47,11 @@ power-blocks: all
 		python3 benches/power_blocks.py build/signoff/power_blocks/spec/power/tt
 
 # The eight codes of a full-scale sine's midpoint rule (measure.power_codes) and code 0,
-# the worst by charge arithmetic; the bench's own code 341 is the power row's.
+# the worst by charge arithmetic; the bench's own code 341 is the power row's. Each run
+# holds about 2.5 GB, so six run at once.
 POWER_CODES = 0,10,86,227,412,611,796,937,1013
 power-codes: all
-	signoff sim signoff/wescal.toml power --corner tt --at code=$(POWER_CODES) -j 8 --out build/signoff/power_codes
+	signoff sim signoff/wescal.toml power --corner tt --at code=$(POWER_CODES) -j 6 --out build/signoff/power_codes
 	python3 -m measure.power_codes build/signoff/power_codes/spec/power
 
 # Each block's shortest bench at the corners that the specification's ranges allow beyond

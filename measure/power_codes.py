@@ -30,19 +30,21 @@ def sine_codes(phases=PHASES):
     return codes
 
 
-def read_runs(folder):
+def read_runs(*folders):
     """{code: {share: uW}} from the run folders that signoff sim --at code=... wrote."""
     runs = {}
-    for log in sorted(Path(folder).glob("*/run.log")):
+    for log in sorted(log for folder in folders for log in Path(folder).glob("*/run.log")):
         match = RUN_FOLDER.match(log.parent.name)
         if not match:
             raise PowerCodesError(f"{log.parent.name} is not a run folder of one code at tt")
+        if int(match["code"]) in runs:
+            raise PowerCodesError(f"code {match['code']} was run twice")
         try:
             runs[int(match["code"])] = {name: read_figure(log.read_text(), name) for name in SHARES}
         except WaveformError as error:
             raise PowerCodesError(f"{log}: {error}") from error
     if not runs:
-        raise PowerCodesError(f"no power runs under {folder}")
+        raise PowerCodesError(f"no power runs under {' '.join(map(str, folders))}")
     return runs
 
 
@@ -57,10 +59,10 @@ def summary(runs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.power_codes")
-    parser.add_argument("folder", help="spec/power folder of the run")
+    parser.add_argument("folders", nargs="+", help="spec/power folders of the runs")
     arguments = parser.parse_args(argv)
     try:
-        runs = read_runs(arguments.folder)
+        runs = read_runs(*arguments.folders)
         sine_mean, worst = summary(runs)
     except (OSError, PowerCodesError) as error:
         print(f"measure.power_codes: {error}", file=sys.stderr)

@@ -50,3 +50,15 @@ def test_foreign_folder_fails(tmp_path):
 
 def test_main_fails_on_empty_folder(tmp_path):
     assert power_codes.main([str(tmp_path)]) == 1
+
+
+def test_runs_from_two_folders_and_no_code_twice(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    write_run(first, 10, 70.0)
+    write_run(second, 86, 71.0)
+    assert sorted(power_codes.read_runs(first, second)) == [10, 86]
+    write_run(second, 10, 72.0)
+    with pytest.raises(power_codes.PowerCodesError):
+        power_codes.read_runs(first, second)

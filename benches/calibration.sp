@@ -112,9 +112,10 @@ set found = "$&found"
 * The offset is the differential input at which the decision flips. Codes 32, 0 and 63
 * come first, then the controller's own code. Each step is one evaluation from rest,
 * read before the clock falls. The inputs and the code move by alter, because a reset
-* costs more than the evaluation. Codes 32, 0 and 63 search 120 mV in ten, nine and nine
-* halvings (0.12, 0.23 and 0.23 mV), and the controller's code searches 12 mV around zero
-* in eight halvings (0.05 mV); a residual beyond that window ends at its edge and fails.
+* costs more than the evaluation. Codes 32, 0 and 63 search 120 mV in ten, seven and seven
+* halvings (0.12, 0.94 and 0.94 mV; codes 0 and 63 feed only the range margin, which is
+* above 12 mV), and the controller's code searches 12 mV around zero in eight halvings
+* (0.05 mV); a residual beyond that window ends at its edge and fails.
 * Results are kept in shell variables, because every run starts a new plot and leaves the
 * earlier vectors behind.
 alterparam force = 1
@@ -144,7 +145,7 @@ foreach code 32 0 63 $found
   else
     set low = -0.06
     set high = 0.06
-    set halvings = 9
+    set halvings = 7
   end
   if $position = 1
     set halvings = 10

@@ -62,7 +62,7 @@ xunit_off gate_off vss vdd trim_array_x1
 
 * SIMULATOR SETTINGS
 * Chosen by the study in Convergence studies, section Comparator benches.
-.options reltol=1e-3
+.options reltol=1e-4
 
 .control
 set num_threads=1
@@ -140,7 +140,7 @@ repeat 3
     let negative_level = 0.6 - middle/2
     alter vpositive dc = $&positive_level
     alter vnegative dc = $&negative_level
-    tran 0.05n 31.5n 0 0.05n
+    tran 0.05n 31.5n 0 0.2n
     let decision = v(comp)[length(v(comp)) - 1]
     if decision > v(vdd)[0]/2
       let high = middle
@@ -178,7 +178,7 @@ repeat 13
       let negative_level = 0.6 - middle/2
       alter vpositive dc = $&positive_level
       alter vnegative dc = $&negative_level
-      tran 0.05n 31.5n 0 0.05n
+      tran 0.05n 31.5n 0 0.2n
       let decision = v(comp)[length(v(comp)) - 1]
       if decision > v(vdd)[0]/2
         let high = middle
@@ -231,7 +231,7 @@ let negative_level = 0.6 - (offsets[10] + 1.2m)/2
 alter vpositive dc = $&positive_level
 alter vnegative dc = $&negative_level
 save v(comp) v(vdd) v(clkc) v(outp) v(latchn)
-tran 0.05n 116n 0 0.05n
+tran 0.05n 116n 0 0.2n
 let half_supply = v(vdd)[0]/2
 let supply_level = v(vdd)[0]
 meas tran clock_edge when v(clkc)=$&half_supply rise=2

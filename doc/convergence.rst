@@ -18,8 +18,9 @@ decisions of clocks 1, 2, 5 and 20 of a continuous run with a 0.1 ns step, and 0
 
 We chose the settings below. The calibration bench runs the controller for 2.9 us, so it
 takes the larger step with the tighter reltol. A mismatch sample then runs for 99 to 138 s
-on one core (ss_hot and ff_cold, 20 samples each). The trim, recovery and kickback benches
-are short and keep a 0.05 ns step with the default reltol, written out in each deck.
+on one core (ss_hot and ff_cold, 20 samples each). The recovery and kickback benches are
+short and keep a 0.05 ns step with the default reltol, written out in each deck. The trim
+bench kept them too until its later read made it long (Trim bench after the later read).
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ are short and keep a 0.05 ns step with the default reltol, written out in each d
      - 1 ns, every transient
      - 1e-4
    * - trim
-     - 0.05 ns
-     - 1e-3
+     - 0.2 ns (0.05 ns before the study in Trim bench after the later read)
+     - 1e-4 (1e-3 before)
    * - recovery
      - 0.05 ns
      - 1e-3
@@ -47,7 +48,9 @@ touching them:
   every evaluation, searches codes 0 and 63 to 0.23 mV (they feed only the range margin)
   and the residual in a 12 mV window to 0.05 mV. Samples 1 and 2 at tt on the extracted
   comparator gave the same figures within each search's resolution, and a sample fell
-  from about 137 to 108 CPU s.
+  from about 137 to 108 CPU s. Later, to keep CI within its CPU budget, codes 0 and 63
+  were searched in seven halvings instead of nine (0.94 mV, against a range margin
+  above 12 mV in every CI run of the 20 samples).
 - The trim bench applies the code from the operating point and clocks 2 ns in. This
   changed its figures on the extracted comparator, for the reason given in Design
   failures (Trim code switched inside each evaluation).
@@ -312,11 +315,82 @@ no mismatch sample. CPU minutes are user time of the ngspice process.
 
 At tt the converter's figures hold at the tighter settings, so the settings are
 converged there. The power bench's tighter run did not finish in the time available,
-so its settings are not yet shown to be converged. The tighter runs cost 2.3 times as much, so they were not repeated at
-the other corners in the time available. Note that the known case of D8, a near-Nyquist
+so its settings are not yet shown to be converged. The tighter runs cost 2.3 times as
+much; at the other corners they were made later (Converter at the other corners). Note that the known case of D8, a near-Nyquist
 sine at ss_cold, converged at exactly these settings (62 dB) and not at a 2 ns step with
 the default reltol (49 dB). On the shared bootstrap the same sine at tt, ``make sine``,
-fits to 0.27 LSB rms (62.3 dB over sixteen frames).
+fits to 0.27 LSB rms (62.3 dB over sixteen frames), and at ss_cold, on the extracted
+comparator at commit 82579b1, to 0.25 LSB rms (63.0 dB).
+
+Trim bench after the later read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the trim bench read each decision at 31.5 ns instead of 20 ns, it cost about
+3.3 CPU minutes a corner in CI (commit b42af36), and with the planted fault that reruns
+it the whole CI came to 208 CPU minutes. The deck that signoff wrote at ss_hot, on the
+extracted comparator at commit 4dd284e, was run by hand at three settings on one thread,
+with only the ``.options`` line and the transients' maximum step changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - span_mv
+     - step_mv
+     - CPU minutes
+   * - 0.05 ns, reltol 1e-3 (the settings then)
+     - 20.667
+     - 0.6716
+     - about 3.1 (wall time, cores shared)
+   * - 0.2 ns, reltol 1e-4 (chosen)
+     - 20.675
+     - 0.6764
+     - 1.58
+   * - 0.05 ns, reltol 1e-5 (quarter step, tenth reltol)
+     - 20.675
+     - 0.6764
+     - 3.97
+
+The chosen settings and the tighter run agree in every printed offset and step to the
+search's resolution, while the old settings read the largest step 0.005 mV low. The trim
+bench now runs at a 0.2 ns maximum step and reltol 1e-4, at half the cost.
+
+Converter at the other corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tighter converter runs at ss_hot, ss_cold and ff_cold were made on the extracted
+comparator at commit 82579b1, whose converter and comparator are those of the final CI
+run, in the same way: the deck that signoff wrote, with reltol 1e-5 and a 0.25 ns maximum
+step, on one thread. The cores were shared with other runs, so the CPU minutes are user
+time and the wall time was longer. The figures at the chosen settings are those of the
+CI run at commit b42af36, whose converter is the same. At every corner the converter's
+figures hold at the tighter settings, so its settings are converged at all four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figures at reltol 1e-4, 1 ns (CI run)
+     - Figures at reltol 1e-5, 0.25 ns
+     - Difference
+     - CPU minutes, tighter run
+   * - ss_hot
+     - codes 0, 205, 410, 614, 819, 1023 (error 0 LSB), 41 clocks, start-up 0.58819 us,
+       trim code 31
+     - codes 0, 205, 410, 614, 819, 1023 (error 0 LSB), 41 clocks, start-up 0.58745 us,
+       trim code 31
+     - codes identical, start-up 0.7 ns against a margin of 0.41 us
+     - 63.2
+   * - ss_cold
+     - codes as at ss_hot (error 0 LSB), 41 clocks, start-up 0.33500 us, trim code 31
+     - codes as at ss_hot (error 0 LSB), 41 clocks, start-up 0.33458 us, trim code 31
+     - codes identical, start-up 0.4 ns against a margin of 0.66 us
+     - 65.5
+   * - ff_cold
+     - codes as at ss_hot (error 0 LSB), 41 clocks, start-up 0.25872 us, trim code 31
+     - codes as at ss_hot (error 0 LSB), 41 clocks, start-up 0.25850 us, trim code 31
+     - codes identical, start-up 0.2 ns against a margin of 0.74 us
+     - 68.4
 
 Cost in CI
 ~~~~~~~~~~

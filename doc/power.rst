@@ -114,6 +114,17 @@ decided. The power bench then gives 76.87 uW at tt (vdd 42.69 uW, controller 14.
 vref 19.41 uW) at commit 30fb640, under the 80 uW limit but above the 72 uW aimed for.
 The split by block was not run again on the drawn comparator.
 
+The same bench on the schematic, with the gated tail and the circuit of commit 82579b1,
+gives 65.37 uW at tt (vdd 31.24 uW, controller 14.72 uW, vref 19.42 uW), within the
+72 uW aimed for on the schematic:
+
+``signoff sim signoff/wescal.toml power --corner tt --schematic -j 1 --out
+build/signoff/power_schematic``
+
+It took 24.5 minutes of wall time on one thread, sharing the cores with other runs. The
+extracted comparator, with its wiring, adds about 11.5 uW to the vdd share (76.87 uW at
+commit 30fb640, whose circuit is the same).
+
 Which code the bench converts
 -----------------------------
 

@@ -135,5 +135,78 @@ full-scale sine, so the frame that the bench converts draws 3.1 uW more than a s
 mean and 1.4 uW less than the worst code. The bench measured 19.4 uW from vref for code
 341, which includes the top_bias weak path and the reference's 500 ohm source loss.
 
-A run over eight or more codes, outside CI, that would show this on transistors has not
-been built or run yet.
+``make power-codes`` shows it on transistors, with the comparator extracted. It runs the
+power bench at tt for the eight codes at which a full-scale sine sampled at eight phases
+over its rising half lands (10, 86, 227, 412, 611, 796, 937 and 1013; the falling half
+visits the same codes), and for code 0, and measure.power_codes averages the eight, which
+is the midpoint rule for the sine's mean over a period. The run was made at commit
+b42af36. Codes 227 and 611 were killed by the machine's memory limit when nine runs and
+another long simulation shared it (each run holds about 2.5 GB), and were run again
+alone at the same commit; the target now runs six at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - vdd (uW)
+     - controller (uW)
+     - vref (uW)
+     - total (uW)
+   * - 0
+     - 41.05
+     - 14.32
+     - 20.89
+     - 76.25
+   * - 10
+     - 42.16
+     - 14.37
+     - 20.87
+     - 77.40
+   * - 86
+     - 42.18
+     - 14.53
+     - 20.75
+     - 77.47
+   * - 227
+     - 41.26
+     - 14.33
+     - 20.19
+     - 75.77
+   * - 412
+     - 40.89
+     - 14.41
+     - 18.78
+     - 74.08
+   * - 611
+     - 40.73
+     - 14.15
+     - 16.70
+     - 71.58
+   * - 796
+     - 40.72
+     - 14.21
+     - 13.70
+     - 68.64
+   * - 937
+     - 40.81
+     - 14.38
+     - 10.91
+     - 66.10
+   * - 1013
+     - 39.56
+     - 14.31
+     - 9.22
+     - 63.09
+   * - 341, the power row (CI run at commit b42af36)
+     - 42.75
+     - 14.77
+     - 19.41
+     - 76.94
+
+A full-scale sine's mean is 71.76 uW, so the frame that the power row converts draws
+5.2 uW more than it. The worst code run is 86, at 77.47 uW, 0.5 uW above code 341 and
+2.5 uW under the 80 uW limit. Two things differ from the charge arithmetic above: the
+vdd share moves with the code too, by up to 2.6 uW, since the switch logic's work
+depends on which bits are set, and the reference draws most a little above code 0
+rather than at it. Only nine codes were run, so a code between them may draw somewhat
+more than code 86.

@@ -205,8 +205,7 @@ alone at the same commit; the target now runs six at once.
 
 A full-scale sine's mean is 71.76 uW, so the frame that the power row converts draws
 5.2 uW more than it. The worst code run is 86, at 77.47 uW, 0.5 uW above code 341 and
-2.5 uW under the 80 uW limit. Two things differ from the charge arithmetic above: the
-vdd share moves with the code too, by up to 2.6 uW, since the switch logic's work
-depends on which bits are set, and the reference draws most a little above code 0
-rather than at it. Only nine codes were run, so a code between them may draw somewhat
-more than code 86.
+2.5 uW under the 80 uW limit. Unlike the charge arithmetic above, the vdd share moves
+with the code too, by up to 2.6 uW, since the switch logic's work depends on which bits
+are set, so the total peaks at code 86 although the reference draws most at code 0.
+Only nine codes were run, so a code between them may draw somewhat more than code 86.

@@ -128,8 +128,8 @@ commit 30fb640, whose circuit is the same).
 Which code the bench converts
 -----------------------------
 
-Only the reference's share depends on the code, because every other block does the same
-work in every frame. By charge arithmetic for this array the reference delivers 18.4 pJ
+The reference's share depends most on the code, while the other blocks do nearly the
+same work in every frame. By charge arithmetic for this array the reference delivers 18.4 pJ
 for code 341, 19.8 pJ for code 0 (the worst code) and 15.3 pJ on average over a
 full-scale sine, so the frame that the bench converts draws 3.1 uW more than a sine's
 mean and 1.4 uW less than the worst code. The bench measured 19.4 uW from vref for code

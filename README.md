@@ -86,11 +86,12 @@ because the models are binned by width.
 ## Results
 
 The figures below are from the `signoff run` of signoff/wescal.toml and
-signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit 3ddb8b2,
+signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit 7bc5aa0,
 copied from their spec/table.md. The comparator is simulated from its extracted layout in
 every bench but noise_schematic, and every other block from its schematic with estimated
 wire loads. The real-number model does not exist yet. The noise figures are estimates from
-.noise. Mismatch rows hold 20 samples at ss_hot and ff_cold.
+.noise. Mismatch rows hold 20 samples at ss_hot and ff_cold. That run took 26.1 minutes on
+8 cores and 195 CPU minutes.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -100,20 +101,24 @@ wire loads. The real-number model does not exist yet. The noise figures are esti
 | Bias start-up | at most 1 us | 0.59 us | ss_hot | transistors | met |
 | Power at 1 MS/s | at most 80 uW | 76.9 uW | tt | transistors with synthesised logic, comparator extracted | met |
 | Recovery, 1.2 mV after 100 mV | at most 20 ns | 19.79 ns | ss_hot | extracted | met |
-| Untrimmed offset inside the trim range | at least 0 mV | 12.3 mV | ss_hot sample 9 | extracted | met |
+| Untrimmed offset inside the trim range | at least 0 mV | 12.7 mV | ss_hot sample 9 | extracted | met |
 | Residual offset after calibration | within 1.5 mV | -0.77 mV | ff_cold sample 4 | extracted | met |
-| Trim reach from code 32 | at least 20 mV | 18.96 mV | ss_hot | extracted | missed, open |
-| Trim step | at most 0.8 mV | 1.09 mV | ss_hot | extracted | missed, open |
-| Comparator noise (estimate) | at most 250 uV | 92.1 uV | ss_hot | extracted | met |
-| Comparator noise (estimate) | at most 250 uV | no value | ss_hot | schematic | not measured, open |
+| Trim reach from code 32 | at least 20 mV | 20.21 mV | ss_cold | extracted | met |
+| Trim step | at most 0.8 mV | 0.716 mV | ff_cold | extracted | met |
+| Comparator noise (estimate) | at most 250 uV | 97.8 uV | ss_hot | extracted | met |
+| Comparator noise (estimate) | at most 250 uV | 118 uV | ss_hot | schematic | met |
 | Kickback (stretch) | at most 0.25 LSB | 1.8e-6 LSB | ff_cold | extracted | met |
 | Comparator DRC, LVS, extraction and planted layout fault | clean, match, caught | | | drawn | met |
 | SNDR, model agreement, logic bench, reset test, flow | | | | | not built, open |
 
-The trim rows at ss_hot and noise_schematic were met before the preamp's tail was gated
-to bring power under 80 uW. The gated tail slows the latch at ss_hot and stops the tail
-at the benches' operating points, and neither bench was adapted to it in time. The open
-items, with their reasons, are listed in signoff/pending.
+The planted fault that halves a trim group in the schematic is not caught, because every
+bench simulates the extracted comparator, which the patch does not reach. It stays in the
+run as a listed miss. Outside CI, the transistor sine run (`make sine`) fits to 62.3 dB at
+tt and 63.0 dB at ss_cold, the comparator's untrimmed offset over 300 samples has a sigma
+of 3.72 mV at ss_hot and 4.00 mV at ff_cold, every sign-off bench but power held its rows
+at the four crossings, and a full-scale sine's mean power is 71.76 uW against the power
+row's 76.9 uW (doc/ names the run of each). The open items, with their reasons, are listed
+in signoff/pending.
 
 ## Set-up
 
@@ -149,7 +154,7 @@ its tests are in tests/.
 |---|---|---|
 | converter | conversion_typical, conversion, calibration_time, bias_startup | supplies ramp from 0 V, reset released 2 us later with a full-scale 500 kHz sine on the input, calibration, then six conversions at code centres from code 0 to 1023 |
 | calibration | offset_in_range, residual_offset | per mismatch sample, offsets at trim codes 32, 0 and 63, the controller's calibration, then the offset at the code it found, as a single evaluation from rest (the row's figure), as the third of three continuous clocks and as the first evaluation after six idle clocks |
-| trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry, each code applied from the operating point |
+| trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry, each code applied from the operating point and each decision read as the clock falls |
 | recovery | recovery | 1.2 mV decisions right after 100 mV of the other sign, inputs loaded by the DAC |
 | noise, noise_schematic | noise, noise_schematic | .noise at two held points of the comparator itself (preamp mid-integration, latch integrating), each weighted by its own window from a transient, plus reset kT/C (an estimate) |
 | offset | none | untrimmed offset and the flips at codes 0 and 63 by single evaluations, the comparator alone, for `make comparator_300` |

@@ -135,7 +135,7 @@ the open list in signoff/pending, which CI prints.
 | `make test` | what CI runs: the Python tests, then `signoff run signoff/wescal.toml` over every corner and mismatch sample, with `signoff run signoff/comparator.toml` (DRC, LVS, extraction and the recovery row of the drawn comparator) beside it |
 | `make layout` | draws the comparator into build/gds/comparator.gds |
 | `make picture` | redraws doc/comparator_layout.png from the layout (generated, committed with its script layout/plot.py) |
-| `make crossings` | each block's shortest bench at the crossings of crossings/crossings.toml, outside CI |
+| `make crossings` | each block's shortest bench, the converter and its calibration at the crossings of crossings/crossings.toml, outside CI |
 | `make comparator_300` | the comparator alone over 300 mismatch samples at ss_hot and ff_cold, then the offset's mean and sigma and the smallest distance inside the trim range at each corner |
 | `make sine` | the transistor sine run at tt and ss_cold, outside CI |
 | `make power-blocks` | the power bench at tt, then its split by block from a copy of the deck with sense sources |

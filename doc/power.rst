@@ -125,6 +125,53 @@ It took 24.5 minutes of wall time on one thread, sharing the cores with other ru
 extracted comparator, with its wiring, adds about 11.5 uW to the vdd share (76.87 uW at
 commit 30fb640, whose circuit is the same).
 
+Power by block with the drawn comparator
+----------------------------------------
+
+benches/power_blocks.py ran once more on the power bench's deck of the CI run at commit
+7bc5aa0 (extracted comparator, gated tail), with the same sense sources, on one thread
+in about 36 minutes of wall time:
+
+``SPICE_USERINIT_DIR=build/signoff/wescal/spice OMP_NUM_THREADS=1 python3
+benches/power_blocks.py build/signoff/wescal/spec/power/tt``, run in the clone that the
+CI run used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+     - On the schematic, commit 1fb6d02 (uW)
+   * - comparator, with its bias
+     - 23.28
+     - 22.98
+   * - DAC switch logic and bootstraps
+     - 12.79
+     - 12.76
+   * - clock buffer
+     - 6.67
+     - 4.09
+   * - top_bias (from vdd)
+     - 0.00
+     - 0.00
+   * - top switches
+     - 0.12
+     - 0.11
+   * - controller
+     - 14.93
+     - 14.84
+   * - reference (vref pin)
+     - 19.41
+     - 19.37
+   * - total
+     - 77.20
+     - 74.17
+
+The copy with sense sources reads 0.26 uW more in all than the power row of the same run
+(76.94 uW). The gated tail took the comparator back to about its schematic figure of
+before the gating, although it now carries its drawn wiring, and the clock buffer draws
+2.6 uW more, since it drives the drawn comparator's clock wiring.
+
 Which code the bench converts
 -----------------------------
 

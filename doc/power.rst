@@ -112,7 +112,7 @@ clock-high phase and charged both outputs far past the StrongARM's trip. Its swi
 now driven by a NAND of clkc, latchp and latchn, so the tail stops once the StrongARM has
 decided. The power bench then gives 76.87 uW at tt (vdd 42.69 uW, controller 14.76 uW,
 vref 19.41 uW) at commit 30fb640, under the 80 uW limit but above the 72 uW aimed for.
-The split by block was not run again on the drawn comparator.
+The split by block on the drawn comparator follows below.
 
 The same bench on the schematic, with the gated tail and the circuit of commit 82579b1,
 gives 65.37 uW at tt (vdd 31.24 uW, controller 14.72 uW, vref 19.42 uW), within the

@@ -392,6 +392,43 @@ figures hold at the tighter settings, so its settings are converged at all four.
      - codes identical, start-up 0.2 ns against a margin of 0.74 us
      - 68.4
 
+Power bench
+~~~~~~~~~~~
+
+The power bench's tighter run was made in the same way on the deck of the CI run at
+commit 7bc5aa0 (extracted comparator), with reltol 1e-5 and a 0.25 ns maximum step, on
+one thread, in 45.7 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-4, 1 ns (CI run)
+     - reltol 1e-5, 0.25 ns
+     - Difference
+   * - vdd (uW)
+     - 42.754
+     - 43.001
+     - 0.247
+   * - controller (uW)
+     - 14.768
+     - 14.815
+     - 0.047
+   * - vref (uW)
+     - 19.414
+     - 19.435
+     - 0.021
+   * - total (uW)
+     - 76.936
+     - 77.250
+     - 0.314, against a tenth of the 3.06 uW margin, 0.306
+
+The total moves by just over a tenth of its margin, most of it in the vdd share, so by
+this study the power bench's settings are not converged. The row is met at both: the
+tighter figure, 77.25 uW, leaves 2.75 uW under the limit. The tighter settings would
+double the bench's 21.8 CPU minutes, which the CI budget has no room for, and settings
+between the two were not tried.
+
 Cost in CI
 ~~~~~~~~~~
 

@@ -471,8 +471,9 @@ Comparator
 The comparator's benches ran once at the four crossings on the extracted comparator at
 commit 82579b1, by ``make crossings``. In that run the trim bench's four runs exceeded
 its time-out of 5 minutes, which held only while the cores were shared with other long
-runs, and gave no figure. The bench's time-out was raised to 10 minutes, and the trim
-bench alone, as committed at commit 4dd284e, ran again at the crossings:
+runs, and gave no figure. With its time-out raised to 10 minutes for that run, the trim
+bench alone, as committed at commit 4dd284e, ran again at the crossings (the time-out
+is back at 5 minutes, since the bench's later settings halved its cost):
 
 ``signoff sim crossings/crossings.toml trim --corner
 ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives --samples 0 -j 4

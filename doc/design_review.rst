@@ -251,10 +251,12 @@ the one unmet row in its own mismatch sample.
      - One bootstrapped gate line per side took 45 % off the cost of each time step, the
        calibration and trim benches search with fewer resets and shorter runs, and the
        power bench starts from the operating point. On converged settings, with the
-       comparator extracted, the CI run at commit 7bc5aa0 took 26.1 minutes on 8 cores and
-       195 CPU minutes (converter 18.6 to 20.9 a corner, power 21.8, calibration 1.7 to
-       2.3 a sample, trim 1.5 to 1.8 a corner and as much again for the planted fault
-       that reruns it), within the 200 aimed for but with little room. The run before it,
+       comparator extracted, the CI run at commit bf234ee took 23.9 minutes on 8 cores and
+       178 CPU minutes (converter 15.8 to 17.2 a corner, power 20.2, calibration 1.6 to
+       2.1 a sample, trim 1.4 to 1.7 a corner and as much again for the planted fault
+       that reruns it), and the run at commit 7bc5aa0, with the same figures, 26.1 minutes
+       and 195 CPU minutes, so the cost varies by about a tenth between runs and the
+       200 aimed for leaves little room. The run before it,
        at commit b42af36, took 208 CPU minutes, because the trim bench's later read had
        doubled its cost; its settings were then studied again (Convergence studies,
        section Trim bench after the later read).

@@ -86,12 +86,13 @@ because the models are binned by width.
 ## Results
 
 The figures below are from the `signoff run` of signoff/wescal.toml and
-signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit 7bc5aa0,
+signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit bf234ee,
 copied from their spec/table.md. The comparator is simulated from its extracted layout in
 every bench but noise_schematic, and every other block from its schematic with estimated
 wire loads. The real-number model does not exist yet. The noise figures are estimates from
-.noise. Mismatch rows hold 20 samples at ss_hot and ff_cold. That run took 26.1 minutes on
-8 cores and 195 CPU minutes.
+.noise. Mismatch rows hold 20 samples at ss_hot and ff_cold. That run took 23.9 minutes on
+8 cores and 178 CPU minutes; the run at commit 7bc5aa0 gave the same figures in 26.1
+minutes and 195 CPU minutes.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -26,7 +26,7 @@ xload_n inn vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
 
 * COMPARATOR, CLOCK AND CONTROLLER
 xclock clk enable_applied clkc clki vdd vss clock_buffer
-xcomparator inp inn clkc trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
+xcomparator inp inn clkc strong trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
 xcontroller clki rst_n comp sample track enable strong
 + dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + trim5 trim4 trim3 trim2 trim1 trim0

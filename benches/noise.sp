@@ -34,7 +34,7 @@ vnoise positive_held_source positive_held_bias dc 0 ac 1
 vnegative_held negative_held_source 0 {vref/2}
 rpositive_held positive_held_bias held_inp 500 noisy=0
 rnegative_held negative_held_source held_inn 500 noisy=0
-xheld held_inp held_inn clkc_held trim_high trim_low trim_low trim_low trim_low trim_low held_comp vdd vss
+xheld held_inp held_inn clkc_held vss trim_high trim_low trim_low trim_low trim_low trim_low held_comp vdd vss
 + held_outp held_outn held_latchp held_latchn comparator
 chold_comp held_comp vss 30f $ wire: route to the controller bridge
 vhold hold 0 0.17
@@ -56,7 +56,7 @@ vlatch_negative latch_outn 0 {latch_level}
 vlatch_inputs latch_inputs_source 0 {vref/2}
 rlatch_inp latch_inputs_source latch_inp 500 noisy=0
 rlatch_inn latch_inputs_source latch_inn 500 noisy=0
-xlatch_held latch_inp latch_inn clkc_held trim_high trim_low trim_low trim_low trim_low trim_low latch_comp vdd vss
+xlatch_held latch_inp latch_inn clkc_held vss trim_high trim_low trim_low trim_low trim_low trim_low latch_comp vdd vss
 + latch_outp latch_outn latch_latchp latch_latchn comparator
 clatch_comp latch_comp vss 30f $ wire: route to the controller bridge
 rlatch_hold_p latch_latchp vdd 1k noisy=0
@@ -73,7 +73,7 @@ vpositive positive_source 0 {vref/2}
 vnegative negative_source 0 {vref/2}
 rpositive positive_source inp 500
 rnegative negative_source inn 500
-xcomparator inp inn clkc trim_high trim_low trim_low trim_low trim_low trim_low comp vdd vss outp outn latchp latchn comparator
+xcomparator inp inn clkc vss trim_high trim_low trim_low trim_low trim_low trim_low comp vdd vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
 
 .control

@@ -39,7 +39,7 @@ rtrim1 trim1_source trim1 500
 rtrim0 trim0_source trim0 500
 
 * COMPARATOR
-xcomparator inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 comp comparator_vdd comparator_vss outp outn latchp latchn comparator
+xcomparator inp inn clkc comparator_vss trim5 trim4 trim3 trim2 trim1 trim0 comp comparator_vdd comparator_vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
 
 * HOLD

@@ -1,4 +1,4 @@
-.subckt trim_array outp outn t5 t4 t3 t2 t1 t0 vdd vss
+.subckt trim_array outp outn search t5 t4 t3 t2 t1 t0 vdd vss
 
 * BIT DRIVERS
 * A unit is on (inverted) when its source and drain sit at vdd and off (depleted) at vss.
@@ -29,6 +29,15 @@ Xn3 outn sn3 vdd trim_array_x8
 Xn2 outn sn2 vdd trim_array_x4
 Xn1 outn sn1 vdd trim_array_x2
 Xn0 outn sn0 vdd trim_array_x1
+
+* SEARCH OFFSET
+* The controller's search truncates, so the code it keeps leaves the comparator leaning
+* negative by up to a step. One unit switched on outp during the search only leans the
+* comparator half a step negative while it is trimmed, which centres the residual in
+* conversion. Its twin on outn is always off, so the two outputs keep equal loads.
+Xdrive_search search search_off search_on vdd vss trim_array_driver
+Xp_search outp search_on vdd trim_array_x1
+Xn_search outn vss vdd trim_array_x1
 
 .ends trim_array
 

@@ -68,7 +68,7 @@ xtop_n topn vtop sample vdd vss top_switch
 
 * COMPARATOR
 * inp is the N top plate, so comp is high when the input lies above the trial code.
-xcomparator topn topp clkc trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss comparator_outp comparator_outn comparator_latchp comparator_latchn comparator
+xcomparator topn topp clkc strong trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss comparator_outp comparator_outn comparator_latchp comparator_latchn comparator
 ccomp comp vss 30f $ wire, comparator output to the controller's capture register
 
 .ends wescal

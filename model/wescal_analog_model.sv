@@ -243,10 +243,13 @@ module wescal_analog_model (
   end
 
   // COMPARATOR
-  // Flip point against trim code, piecewise linear through codes 0, 32 and 63.
-  function automatic real offset(logic [5:0] code);
-    if (code <= 6'd32) return offset_32 + (offset_0 - offset_32) * real'(32 - int'(code)) / 32.0;
-    return offset_32 + (offset_63 - offset_32) * real'(int'(code) - 32) / 31.0;
+  // Flip point against trim code, piecewise linear through codes 0, 32 and 63. While
+  // strong is high the trim array's search unit raises it by half the mean step, so
+  // that the search's truncation leaves the conversions centred.
+  function automatic real offset(logic [5:0] code, logic searching);
+    real flip = code <= 6'd32 ? offset_32 + (offset_0 - offset_32) * real'(32 - int'(code)) / 32.0
+                              : offset_32 + (offset_63 - offset_32) * real'(int'(code) - 32) / 31.0;
+    return searching ? flip + (offset_0 - offset_63) / 126.0 : flip;
   endfunction
 
   // Fixed-seed Gaussian noise: xorshift64* and Box-Muller.
@@ -293,7 +296,7 @@ module wescal_analog_model (
     real seen, overdrive;
     seen       = target + residual * (previous - target);
     previous   = target;
-    overdrive  = seen - offset(trim) + noise_rms * gaussian();
+    overdrive  = seen - offset(trim, strong) + noise_rms * gaussian();
     decision   = overdrive > 0;
     evaluation++;
     falls_at_evaluation = falls;
@@ -302,10 +305,6 @@ module wescal_analog_model (
 
   always @(ready)
     if (ready == evaluation && falls == falls_at_evaluation) comp = decision;
-
-  // strong only sets how fast vtop settles, which the differential model does not need.
-  logic unused;
-  assign unused = strong;
 
 endmodule
 

@@ -40,7 +40,8 @@ int main(int argc, char** argv) {
   // TRIM LAW
   // The model's flip point moves linearly from code 32 to codes 0 and 63, and +offset_mv
   // sets it at code 32. Each offset is placed halfway between the flip points of the
-  // code that the search must find and of the next code up.
+  // code that the search must find and of the next code up, as the search sees them with
+  // its half step.
   const double offset_0 = read_parameter(parameters, "offset_code_0_mv");
   const double offset_32 = read_parameter(parameters, "offset_code_32_mv");
   const double offset_63 = read_parameter(parameters, "offset_code_63_mv");
@@ -50,7 +51,7 @@ int main(int argc, char** argv) {
   };
   auto offset_for = [&](int code) {
     const double next = code < 63 ? shift(code + 1) : 2.0 * shift(63) - shift(62);
-    return -(shift(code) + next) / 2.0;
+    return -(shift(code) + next) / 2.0 - (offset_0 - offset_63) / 126.0;
   };
 
   // TRIM CODES

@@ -465,7 +465,7 @@ def mirrored(spec):
         return spec
     if "resistor" in spec:
         return dict(spec, resistor=tuple(MIRRORS.get(net, net) for net in reversed(spec["resistor"])))
-    columns = [MIRRORS.get(net, net) for net in reversed(spec["columns"])]
+    columns = spec.get("twin") or [MIRRORS.get(net, net) for net in reversed(spec["columns"])]
     fingers = len(columns) - 1
     gates = spec["gates"]
     if isinstance(gates, str):
@@ -537,12 +537,17 @@ def bias_rows():
     return [plain("n", [m1, m1, m2, m6, m7, m1, m1]), plain("p", [m3, m4, m5])]
 
 
+DRIVERS = [(f"t{bit}", f"bitb{bit}", f"sn{bit}", f"sp{bit}", size)
+           for bit, size in zip(range(5, -1, -1), (8, 4, 2, 1, 1, 1))]
+DRIVERS.append(("search", "bitb_search", "search_on", "search_off", 1))
+
+
 def driver_rows():
     nfets, pfets = [], []
-    for bit, size in zip(range(5, -1, -1), (8, 4, 2, 1, 1, 1)):
-        nfets.append(fet_spec(0.65, 0.15, ["vss", f"bitb{bit}"], f"t{bit}"))
-        pfets.append(fet_spec(1.0, 0.15, ["vdd", f"bitb{bit}"], f"t{bit}"))
-        for output, gate in ((f"sn{bit}", f"bitb{bit}"), (f"sp{bit}", f"sn{bit}")):
+    for bit, inverted, on, off, size in DRIVERS:
+        nfets.append(fet_spec(0.65, 0.15, ["vss", inverted], bit))
+        pfets.append(fet_spec(1.0, 0.15, ["vdd", inverted], bit))
+        for output, gate in ((on, inverted), (off, on)):
             nfets.append(fet_spec(snap(0.65 * size), 0.15, ["vss", output], gate))
             pfets.append(fet_spec(size, 0.15, ["vdd", output], gate))
     return [plain("n", nfets), plain("p", pfets)]
@@ -585,7 +590,9 @@ def preamp_rows():
 
     unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)
     trim_large = symmetric("p", right=[unit(16, 5), unit(16, 5)], joined=("outp", "outn"))   # 32 units in two halves
-    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0)],
+    # The search unit's twin on outn is tied off, so that both outputs carry one more unit.
+    search = dict(fet_spec(0.42, 0.35, ["vss", "vss"], "outn", lvt=True), twin=["search_on", "search_on"])
+    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0), search],
                            joined=("outp", "outn"))
 
     return [tail_row, source_row, pair_row, cascode_row, trim_large, trim_small]
@@ -636,8 +643,9 @@ TRUNKS = {
 }
 TRUNKS.update({f"sp{bit}": -30 - (5 - bit) for bit in range(6)})
 TRUNKS.update({f"sn{bit}": 30 + (5 - bit) for bit in range(6)})
+TRUNKS.update({"search_on": -36, "search_off": -37})
 
-PORTS = ["inp", "inn", "clkc", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss",
+PORTS = ["inp", "inn", "clkc", "search", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss",
          "outp", "outn", "latchp", "latchn"]
 
 
@@ -663,10 +671,10 @@ def draw(path):
     # local trunks of the trim drivers sit over their own devices
     trunks = dict(TRUNKS)
     drivers = rows[2].items
-    for bit in range(6):
-        x = next(x for x, spec in drivers if spec.get("gates") == f"t{bit}")
-        trunks[f"t{bit}"] = snap(x)
-        trunks[f"bitb{bit}"] = snap(x + 1.0)
+    for bit, inverted, _, _, _ in DRIVERS:
+        x = next(x for x, spec in drivers if spec.get("gates") == bit)
+        trunks[bit] = snap(x)
+        trunks[inverted] = snap(x + 1.0)
 
     resistor_channel = Channel(terminals, trunks, MIRRORS)
     resistor_channel.bottom = 26.5

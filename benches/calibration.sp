@@ -128,12 +128,13 @@ set found = "$&found"
 * | 32         | -60 to 60, 11, 0.06 mV      | -30 to 30, 10                     |
 * | 0          | -60 to 60, 7, 0.94 mV       | 15 mV from 17 mV above code 32, 4 |
 * | 63         | -60 to 60, 7, 0.94 mV       | 15 mV from 32 mV below code 32, 4 |
-* | controller | -6 to 6, 8, 0.05 mV         | -0.375 to 1.125, 5                |
+* | controller | -6 to 6, 8, 0.05 mV         | -0.75 to 0.75, 5                  |
 *
 * Codes 0 and 63 feed only the range margin, which stays above 12 mV. The reach of 31 or
-* 32 trim steps from code 32 (20 to 26 mV) puts their flips inside the narrow windows, and
-* the residual leans to positive flips by about half a step. Results are kept in shell
-* variables, because every run starts a new plot and leaves the earlier vectors behind.
+* 32 trim steps from code 32 (20 to 26 mV) puts their flips inside the narrow windows. The
+* search unit centres the controller's flip within about half a step of zero. Results are
+* kept in shell variables, because every run starts a new plot and leaves the earlier vectors
+* behind.
 alterparam force = 1
 alterparam release = 1
 reset
@@ -183,8 +184,8 @@ foreach code 32 0 63 $found
     set halvings = 4
   end
   if $position = 4
-    set low = -0.375
-    set high = 1.125
+    set low = -0.75
+    set high = 0.75
     set halvings = 5
     set wide_low = -6
     set wide_high = 6

@@ -26,16 +26,18 @@ xload_n inn vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
 
 * COMPARATOR, CLOCK AND CONTROLLER
 xclock clk enable_applied clkc clki vdd vss clock_buffer
-xcomparator inp inn clkc strong trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
+xcomparator inp inn clkc search_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
 xcontroller clki rst_n comp sample track enable strong
 + dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + trim5 trim4 trim3 trim2 trim1 trim0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 data_valid cal_done vdd vss controller_cosim
 
 * TRIM OVERRIDE
-* Bench logic only. With force high the trim code comes from c5..c0 and the comparator
-* clock runs freely, so that the offset can be searched at any code. The window stops the
-* free clock between idle_from and idle_to, as a frame's idle clocks do.
+* Bench logic only. With force high the trim code comes from c5..c0, the search pin is
+* held low as in conversion, and the comparator clock runs freely, so that the offset can
+* be searched at any code. The controller sits in reset meanwhile, and its strong output,
+* which drives the search pin during calibration, stays high. The window stops the free
+* clock between idle_from and idle_to, as a frame's idle clocks do.
 vforce force_source 0 {force*vdd}
 vwindow window_source 0 pwl(0 {vdd} {idle_from} {vdd} {idle_from+0.2n} 0 {idle_to} 0 {idle_to+0.2n} {vdd})
 vcode5 code5 0 {c5*vdd}
@@ -49,11 +51,12 @@ vcode0 code0 0 {c0*vdd}
 .model gate_and d_and(rise_delay=20p fall_delay=20p input_load=1f)
 .model gate_or d_or(rise_delay=20p fall_delay=20p input_load=1f)
 .model gate_not d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
-asense [force_source window_source enable trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
-+ [d_force d_window d_enable d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
+asense [force_source window_source enable strong trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
++ [d_force d_window d_enable d_strong d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
 anot d_force d_keep gate_not
 afree [d_force d_window] d_free gate_and
 aenable [d_enable d_free] d_enable_applied gate_or
+asearch [d_strong d_keep] d_search_applied gate_and
 akeep5 [d_trim5 d_keep] d_kept5 gate_and
 akeep4 [d_trim4 d_keep] d_kept4 gate_and
 akeep3 [d_trim3 d_keep] d_kept3 gate_and
@@ -72,8 +75,8 @@ aapply3 [d_kept3 d_forced3] d_applied3 gate_or
 aapply2 [d_kept2 d_forced2] d_applied2 gate_or
 aapply1 [d_kept1 d_forced1] d_applied1 gate_or
 aapply0 [d_kept0 d_forced0] d_applied0 gate_or
-adrive [d_enable_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 d_applied0]
-+ [enable_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0] drive
+adrive [d_enable_applied d_search_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 d_applied0]
++ [enable_applied search_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0] drive
 
 * SIMULATOR SETTINGS
 * Chosen by the studies in Convergence studies, sections Comparator benches and

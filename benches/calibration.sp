@@ -6,6 +6,11 @@ Wescal start-up calibration and comparator offset before and after trim, one mis
 .param vdiff = 0 force = 0 c5 = 1 c4 = 0 c3 = 0 c2 = 0 c1 = 0 c0 = 0
 .param release = 12.5n idle_from = 1 idle_to = 2
 
+* COMPARATOR
+* The comparator is the first instance that draws mismatch, so that each sample is the same
+* comparator here and in the recovery bench.
+xcomparator inp inn clkc search_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
+
 * SUPPLY, CLOCK AND RESET
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -24,9 +29,8 @@ rnegative negative_source inn 500
 xload_p inp vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
 xload_n inn vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
 
-* COMPARATOR, CLOCK AND CONTROLLER
+* CLOCK AND CONTROLLER
 xclock clk enable_applied clkc clki vdd vss clock_buffer
-xcomparator inp inn clkc search_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
 xcontroller clki rst_n comp sample track enable strong
 + dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + trim5 trim4 trim3 trim2 trim1 trim0

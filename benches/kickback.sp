@@ -1,12 +1,21 @@
-Wescal comparator kickback onto floating DAC top plates
+Wescal comparator kickback onto floating DAC top plates, far apart and close together
 .include ../spice/comparator.spice
 .include ../spice/clock_buffer.spice
 .include ../spice/cdac.spice
 .include ../spice/top_switch.spice
 
-* The top plates are sampled onto vtop until 40 ns and then float with every bottom plate
-* held. The trim code swings between 63 and 0 after each falling clock edge, so the
-* decisions at 72.5, 135, 197.5, 260 and 322.5 ns alternate 1, 0, 1, 0, 1.
+* The top plates are sampled onto vtop until 40 ns and then float. All bottom plates of a
+* side move together, so that the plates stand 600 mV apart (as in the MSB cycles) or 3 mV
+* apart, each way. Every case is one decision between clocks that the enable holds off. Its
+* kick is the largest change of the held difference from 0.5 ns before its edge until 0.5 ns
+* before the clock falls, and what is left of it 0.5 ns before the next edge.
+*
+* | Case           | Plates  | Bottom step | Enable     | Edge     |
+* | far positive   | +600 mV | 45 ns       | 50 to 110  | 72.5 ns  |
+* | close negative | -3 mV   | 140 ns      | 170 to 235 | 197.5 ns |
+* | close positive | +3 mV   | 265 ns      | 295 to 360 | 322.5 ns |
+* | far negative   | -600 mV | 390 ns      | 420 to 485 | 447.5 ns |
+.param far = 600m close = 3m
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -15,7 +24,10 @@ vground vss 0 0
 * CLOCK
 vclock clock_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 500
-venable enable_source 0 {vdd}
+venable enable_source 0 pwl(0 0 50n 0 50.2n {vdd} 110n {vdd} 110.2n 0
++ 170n 0 170.2n {vdd} 235n {vdd} 235.2n 0
++ 295n 0 295.2n {vdd} 360n {vdd} 360.2n 0
++ 420n 0 420.2n {vdd} 485n {vdd} 485.2n 0)
 renable enable_source enable 500
 xclock clk enable clkc clki vdd vss clock_buffer
 cclki clki vss 20f $ wire: controller clock pins
@@ -29,20 +41,32 @@ xswitch_p inp vtop sample vdd vss top_switch
 xswitch_n inn vtop sample vdd vss top_switch
 
 * BOTTOM PLATES
-vbottom bottom_source 0 {vref/2}
-rbottom bottom_source bottom 500
-xdac_p inp bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom cdac
-xdac_n inn bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom cdac
+* The top plates follow their bottom plates by about 0.99, so the bench's figures read the
+* difference that the plates reach.
+vbottom_p bottom_p_source 0 pwl(0 {vref/2}
++ 45n {vref/2} 45.2n {vref/2 + far/2}
++ 140n {vref/2 + far/2} 140.2n {vref/2 - close/2}
++ 265n {vref/2 - close/2} 265.2n {vref/2 + close/2}
++ 390n {vref/2 + close/2} 390.2n {vref/2 - far/2})
+vbottom_n bottom_n_source 0 pwl(0 {vref/2}
++ 45n {vref/2} 45.2n {vref/2 - far/2}
++ 140n {vref/2 - far/2} 140.2n {vref/2 + close/2}
++ 265n {vref/2 + close/2} 265.2n {vref/2 - close/2}
++ 390n {vref/2 - close/2} 390.2n {vref/2 + far/2})
+rbottom_p bottom_p_source bottom_p 500
+rbottom_n bottom_n_source bottom_n 500
+xdac_p inp bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p cdac
+xdac_n inn bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n cdac
 
 * TRIM CODE
-vtrim trim_source 0 pwl(0 0 45n 0 45.2n {vdd} 108n {vdd} 108.2n 0 170n 0 170.2n {vdd}
-+ 233n {vdd} 233.2n 0 295n 0 295.2n {vdd})
-rtrim5 trim_source trim5 500
-rtrim4 trim_source trim4 500
-rtrim3 trim_source trim3 500
-rtrim2 trim_source trim2 500
-rtrim1 trim_source trim1 500
-rtrim0 trim_source trim0 500
+vtrim_high trim_high_source 0 {vdd}
+rtrim5 trim_high_source trim5 500
+vtrim_low trim_low_source 0 0
+rtrim4 trim_low_source trim4 500
+rtrim3 trim_low_source trim3 500
+rtrim2 trim_low_source trim2 500
+rtrim1 trim_low_source trim1 500
+rtrim0 trim_low_source trim0 500
 
 * COMPARATOR
 xcomparator inp inn clkc vss trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss outp outn latchp latchn comparator
@@ -52,16 +76,76 @@ ccomp comp vss 30f $ wire: route to the controller bridge
 * Chosen by the study in Convergence studies, section Comparator benches.
 .options reltol=1e-3
 
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inn) v(comp)
+tran 0.05n 510n 0 0.05n
+
 * MEASURES
-* The top-plate difference is read 0.5 ns before each rising clock edge.
-.save v(inp) v(inn) v(comp)
-.tran 0.05n 340n 0 0.05n
-.meas tran comp_first find v(comp) at=100n
-.meas tran comp_second find v(comp) at=160n
-.meas tran top_before_second find par('v(inp) - v(inn)') at=72n
-.meas tran top_before_third find par('v(inp) - v(inn)') at=134.5n
-.meas tran top_before_fourth find par('v(inp) - v(inn)') at=197n
-.meas tran top_before_fifth find par('v(inp) - v(inn)') at=259.5n
-.meas tran top_before_sixth find par('v(inp) - v(inn)') at=322n
-.meas tran kickback_lsb param='max(max(abs(top_before_third - top_before_second), abs(top_before_fourth - top_before_third)), max(abs(top_before_fifth - top_before_fourth), abs(top_before_sixth - top_before_fifth)))/2.34375m'
+* A case counts only if its decision went the way of its plates. A wrong decision leaves
+* its own figures and the largest kick unprinted.
+let half = v(vdd)[0]/2
+let top_mv = (v(inp) - v(inn))*1e3
+let lsb_mv = 2.34375
+set wrong = 0
+set counted = 0
+set largest = 0
+foreach index 1 2 3 4
+  if $index = 1
+    set case = far_positive
+    set edge = 72.5
+    set sign = 1
+  end
+  if $index = 2
+    set case = close_negative
+    set edge = 197.5
+    set sign = -1
+  end
+  if $index = 3
+    set case = close_positive
+    set edge = 322.5
+    set sign = 1
+  end
+  if $index = 4
+    set case = far_negative
+    set edge = 447.5
+    set sign = -1
+  end
+  let before_time = ($edge - 0.5)*1e-9
+  let fall_time = ($edge + 31)*1e-9
+  let next_time = ($edge + 62)*1e-9
+  meas tran plates_{$case}_mv find top_mv at=$&before_time
+  meas tran highest_{$case}_mv max top_mv from=$&before_time to=$&fall_time
+  meas tran lowest_{$case}_mv min top_mv from=$&before_time to=$&fall_time
+  meas tran next_{$case}_mv find top_mv at=$&next_time
+  meas tran comp_{$case} find v(comp) at=$&fall_time
+  let before = plates_{$case}_mv
+  let highest = highest_{$case}_mv
+  let lowest = lowest_{$case}_mv
+  let kick = highest - before
+  if before - lowest > abs(kick)
+    let kick = lowest - before
+  end
+  let kick = kick/lsb_mv
+  let left = (next_{$case}_mv - before)/lsb_mv
+  let decision = comp_{$case}
+  if $sign*(decision - half) < 0
+    let more = $wrong + 1
+    set wrong = "$&more"
+  else
+    let more = $counted + 1
+    set counted = "$&more"
+    if abs(kick) > $largest
+      let larger = abs(kick)
+      set largest = "$&larger"
+    end
+    echo "kick_{$case}_lsb = $&kick"
+    echo "left_{$case}_lsb = $&left"
+  end
+end
+echo "wrong_decisions = $wrong"
+if $counted = 4
+  echo "kickback_lsb = $largest"
+end
+.endc
 .end

@@ -569,9 +569,9 @@ def preamp_rows():
     inverter_n = fet_spec(1.3, 0.15, ["vss", "clkb"], "clkc")
 
     # tail gate stacks, one each side with the latch inputs in mirrored order
-    stack = [fet_spec(1.0, 0.15, ["gate", "stackp1"], "latchp"),
-             fet_spec(1.0, 0.15, ["stackp1", "stackp2"], "latchn"),
-             fet_spec(2.0, 0.15, ["stackp2", "vss"], "clkc")]
+    stack = [fet_spec(2.0, 0.15, ["gate", "stackp1"], "clkc"),
+             fet_spec(1.0, 0.15, ["stackp1", "stackp2"], "latchp"),
+             fet_spec(1.0, 0.15, ["stackp2", "vss"], "latchn")]
     source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset] + stack,
                            right_extra=[inverter_n])
 

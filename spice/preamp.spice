@@ -20,17 +20,19 @@ XM3 tail gate tailsrc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=
 * TAIL GATE
 * A NAND of clkc and both StrongARM outputs stops the tail once the latch has decided.
 * Left on, the tail charged both C_out to the cascodes' limit every evaluation.
-* The pull-down is two mirrored stacks, so that latchp and latchn each drive one top
-* and one middle device and see the same load.
+* The pull-down is two mirrored stacks, so that latchp and latchn each drive one middle
+* and one bottom device and see the same load. The clkc device sits at the top of each
+* stack, so that the latch-driven channels below it are already formed at vss when clkc
+* rises. Placed below them, it made them draw charge from the latch nodes at every edge.
 XM19 gate clkc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at reset if the latch has not decided
 XM20 gate latchp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the latch node, turn-off is not timed
 XM21 gate latchn vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the latch node, turn-off is not timed
-XM22 gate latchp stackp1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the latch node
-XM23 stackp1 latchn stackp2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the latch node
-XM24 stackp2 clkc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, since only clkc loads it
-XM25 gate latchn stackn1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the other stack
-XM26 stackn1 latchp stackn2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the other stack
-XM27 stackn2 clkc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the other stack
+XM22 gate clkc stackp1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, since only clkc loads it
+XM23 stackp1 latchp stackp2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the latch node
+XM24 stackp2 latchn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the latch node
+XM25 gate clkc stackn1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the other stack
+XM26 stackn1 latchn stackn2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the other stack
+XM27 stackn2 latchp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the other stack
 
 * INPUT PAIR
 * Each side is four repeated instances (19.2 um2) so that every finger has its own mismatch draw.

@@ -137,6 +137,7 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contact
         gates = [(0, fingers - 1, gates)]
     bar_bottom = top + BAR_OFFSET
     bar_top = bar_bottom + BAR
+    cuts = []
     for first, last, net in gates:
         left = x0 + END + first * pitch
         finger_right = x0 + END + last * pitch + length
@@ -157,6 +158,13 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contact
         drawing.box("met1", centre - 0.115, y - 0.185, centre + 0.115, y + 0.185)
         drawing.box("npc", centre - 0.185, y - 0.185, centre + 0.185, y + 0.185)
         terminals.append(Terminal(centre, y + 0.185, net, True))
+        cuts.append(centre)
+
+    # nitride cuts closer than their spacing rule are joined into one
+    for first, second in zip(cuts, cuts[1:]):
+        if second - first - 0.37 < 0.27:
+            y = (bar_bottom + bar_top) / 2
+            drawing.box("npc", first, y - 0.185, second, y + 0.185)
     return terminals, (x0, y0, right, top)
 
 
@@ -601,13 +609,16 @@ def preamp_rows():
 def latch_rows():
     # The preamp's output resets and the SR latch's input inverters share the StrongARM's
     # rows, which keeps the output and latch trunks short.
-    pair = fet_spec(4.0, 0.5, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    # The input pair is two fingers a side, drawn A B B A, so that sp_s and sn_s each have
+    # two end columns.
+    pair_left = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    pair_right = fet_spec(6.0, 0.35, ["sn_s", "tail_s", "sp_s"], [(0, 0, "outn"), (1, 1, "outp")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
-    tail = fet_spec(2.0, 0.15, ["vss", "tail_s"], "clk_s")
+    tail = fet_spec(6.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
+    strongarm_n = symmetric("n", centre=[pair_left, pair_right], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")

@@ -8,10 +8,14 @@ XM4 clk clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * TAIL AND INPUT PAIR
 * The inputs start at vss and rise with the preamp outputs, so the latch fires when
-* their common mode passes the lvt threshold.
-XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 13, above the pair's 8, so the pair and not the tail sets the discharge
-XM6 sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, wide so that the latch fires at a lower output level
-XM7 sn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, wide so that the latch fires at a lower output level
+* their common mode passes the lvt threshold. The pair is wide, so that it fires at a
+* lower output level and sooner after the clock. L of 0.35 um trips lower than 0.25 or
+* 0.5 um at this width.
+XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 40, above the pair's 34, so the pair and not the tail sets the discharge
+XM6 sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two fingers of 6 um, 4.2 um2 for a low trip and offset
+XM6b sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second finger
+XM7 sn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM6, the other side of the pair
+XM7b sn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second finger
 
 * CROSS-COUPLED PAIR
 XM8 outn outp sp vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ longer than minimum for matching

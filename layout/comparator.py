@@ -235,6 +235,17 @@ class Channel:
             xs += places(trunks, net)
         self.ranges = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in spans.items()}
 
+        # Two nets of a pair that both cross the axis, and whose tracks are not already
+        # mirror images, get tracks of the same length about the axis, because the
+        # common-centroid input pair puts one side's columns further out than the other's.
+        for net, partner in mirrors.items():
+            if net in self.ranges and partner in self.ranges:
+                (low, high), (other_low, other_high) = self.ranges[net], self.ranges[partner]
+                mirrored = abs(low + other_high) < 0.01 and abs(high + other_low) < 0.01
+                if low < 0 < high and other_low < 0 < other_high and not mirrored:
+                    reach = max(-low, high, -other_low, other_high)
+                    self.ranges[net] = (-reach, reach)
+
         shared, stacked, central, loose = [], [], [], []
         placed = {"vss", "vdd"}
         for net in spans:
@@ -428,8 +439,8 @@ def sequence(x0, specs, gap=1.0):
     x = x0
     for spec in specs:
         items.append((snap(x), spec))
-        x += spec_width(spec) + gap
-    return items, x - gap
+        x += spec_width(spec) + spec.get("space", gap)
+    return items, x - specs[-1].get("space", gap)
 
 
 def stack(drawing, rows, y0, trunks, mirrors):
@@ -503,7 +514,7 @@ def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0,
     unpaired devices and a tap at each end."""
     supply = "vdd" if kind == "p" else "vss"
     right = with_taps(right, supply)
-    width = sum(spec_width(spec) for spec in centre) + gap * (len(centre) - 1)
+    width = sum(spec_width(spec) + spec.get("space", gap) for spec in centre) - centre[-1].get("space", gap) if centre else 0
     items, edge = sequence(-snap(width / 2), centre, gap) if centre else ([], -0.5)
     halves, edge = sequence(edge + gap, right, gap) if right else ([], edge)
     items += halves
@@ -584,12 +595,15 @@ def preamp_rows():
                            right_extra=[inverter_n])
 
     # common-centroid pair ABBA (A: inn to dp from sourcep, B: inp to dn from sourcen).
-    # The two sides have their own sources, so each letter pair is its own diffusion.
+    # The two sides have their own sources, so each letter pair is its own diffusion, and
+    # the two B pairs stand apart, so that both sources have four end columns.
     # The end dummies sit wholly on vdd, because a dummy on a source put 70 fF on it.
     outer = fet_spec(13.7, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
-    inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen", "dn", "sourcen"], "inp", lvt=True)
+    inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen"], "inp", lvt=True)
+    # The dummies stand further off, since only sourcep's columns face them.
     dummy = fet_spec(13.7, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
-    pair_row = symmetric("p", centre=[dummy, outer, inner, outer, dummy])
+    apart = 2.5
+    pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, inner, inner, dict(outer, space=apart), dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
     integration = fet_spec(2.0, 2.0, ["vdd"] * 6, "outn", lvt=True)
@@ -609,16 +623,15 @@ def preamp_rows():
 def latch_rows():
     # The preamp's output resets and the SR latch's input inverters share the StrongARM's
     # rows, which keeps the output and latch trunks short.
-    # The input pair is two fingers a side, drawn A B B A, so that sp_s and sn_s each have
-    # two end columns.
-    pair_left = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
-    pair_right = fet_spec(6.0, 0.35, ["sn_s", "tail_s", "sp_s"], [(0, 0, "outn"), (1, 1, "outp")], lvt=True)
+    # The input pair is two fingers a side, drawn A B A B, which mirrors each side's nets
+    # onto the other's about the axis.
+    pair = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
     tail = fet_spec(6.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair_left, pair_right], right=[cross_n, output_reset, input_n], right_extra=[tail])
+    strongarm_n = symmetric("n", centre=[pair, pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
@@ -645,7 +658,7 @@ def latch_rows():
 # opposite phase side by side double their load.
 TRUNKS = {
     "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
-    "clkb": (-9, 9), "clk_s": 11, "clkb_s": -11, "clkc": (-15, 15),
+    "clkb": (-9, 9), "clk_s": (-11, 11), "clkb_s": -19, "clkc": (-15, 15),
     "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
     "tail": 0, "dp": -2, "dn": 2, "gate": (-17, 17), "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,

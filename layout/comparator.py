@@ -606,8 +606,8 @@ def preamp_rows():
     pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, inner, inner, dict(outer, space=apart), dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
-    integration = fet_spec(2.0, 2.0, ["vdd"] * 6, "outn", lvt=True)
-    integration_fine = fet_spec(2.0, 1.45, ["vdd", "vdd"], "outn", lvt=True)
+    integration = fet_spec(2.0, 1.8, ["vdd"] * 6, "outn", lvt=True)
+    integration_fine = fet_spec(2.0, 0.45, ["vdd", "vdd"], "outn", lvt=True)
     cascode_row = symmetric("p", right=[cascode, integration, integration_fine], joined=("outp", "outn"))
 
     unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)

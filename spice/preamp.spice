@@ -71,18 +71,18 @@ XM15 outn clkb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 * INTEGRATION CAPACITANCE
 * Inverted pfet_01v8_lvt gates, the same device as the trim units, so that the process corner
 * moves C_out and the trim step together.
-XC1 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF each
-XC2 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC3 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC4 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC11 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
-XC6 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 31 fF each
-XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC12 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
-XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
+XC1 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 28 fF each
+XC2 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC3 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC4 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC11 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC5 vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
+XC6 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 28 fF each
+XC7 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC8 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC9 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC12 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ part of C_out
+XC10 vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine setting of C_out, 0.1 um of L moves the trim step by about 0.6 %
 
 .ends preamp
 

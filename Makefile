@@ -1,5 +1,5 @@
 .PHONY: all demo test clean layout picture comparator_300 sine power-blocks power-codes crossings \
-	reset-test logic-bench flow
+	recovery-samples noise-samples reset-test logic-bench flow
 .DELETE_ON_ERROR:
 
 all: rtl layout model-build
@@ -63,6 +63,17 @@ CROSSINGS = ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passiv
 crossings: all
 	signoff sim crossings/crossings.toml converter calibration trim recovery kickback noise sampler dac \
 		bootstrap sag --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
+
+# The recovery bench on each ss_hot calibration sample. Both benches search their own code,
+# and the table pairs them sample by sample, failing where the codes differ.
+recovery-samples: all
+	signoff sim signoff/wescal.toml calibration --corner ss_hot --samples 20 -j 2 --out build/signoff/calibration_samples
+	signoff sim samples/mismatch.toml recovery --corner ss_hot --samples 20 -j 2 --out build/signoff/recovery_samples
+	python3 -m measure.calibration_samples build/signoff/calibration_samples/spec/calibration \
+		--recovery build/signoff/recovery_samples/spec/recovery --samples 20
+
+noise-samples: all
+	signoff sim samples/mismatch.toml noise --corner ss_hot --samples 5 -j 2 --out build/signoff/noise_samples
 
 # CONTROLLER CHECKS
 MODEL_SOURCES ?= model/wescal_analog_model.sv

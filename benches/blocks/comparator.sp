@@ -67,18 +67,19 @@ save v(comp) v(vdd) v(clk) v(latchn)
 
 * FLIP POINTS
 * The trim bench's method: each run is one evaluation from the operating point, read as
-* the clock falls, with the input moved by alter. Code 32 is searched over 20 mV in eleven
-* halvings (0.01 mV), codes 0 and 63 over 30 mV beyond it in nine (0.06 mV). A higher code
-* lowers the flip point. A result at a window edge counts as a miss.
+* the clock falls, with the input moved by alter. Code 32 is searched over 40 mV in twelve
+* halvings (0.01 mV), because mismatch draws reach 12 mV there, and codes 0 and 63 over
+* 30 mV beyond it in nine (0.06 mV). A higher code lowers the flip point. A result at a
+* window edge counts as a miss.
 let index = 0
 repeat 3
   let code_now = codes[index]
   alterparam code = $&code_now
   reset
   if code_now = 32
-    let window_low = -10m
-    let window_high = 10m
-    let halvings = 11
+    let window_low = -20m
+    let window_high = 20m
+    let halvings = 12
   end
   if code_now = 0
     let window_low = offsets[0] + 8m
@@ -93,7 +94,7 @@ repeat 3
   let low = window_low
   let high = window_high
   let halving = 0
-  repeat 11
+  repeat 12
     if halving < halvings
       let middle = (low + high)/2
       let positive_level = 0.6 + middle/2

@@ -35,19 +35,23 @@ def read_recovery(text):
     return figures
 
 
-def read_runs(folder, reader):
-    """{(corner, sample): figures} from one bench's mismatch run folders."""
+def read_runs(folders, reader):
+    """{(corner, sample): figures} from one bench's mismatch run folders, under one or more
+    signoff run folders."""
     runs = {}
-    for log in sorted(Path(folder).glob("*/run.log")):
-        match = RUN_FOLDER.match(log.parent.name)
-        if not match:
-            continue
-        try:
-            runs[match["corner"], int(match["sample"])] = reader(log.read_text())
-        except WaveformError as error:
-            raise SamplesError(f"{log}: {error}") from error
-    if not runs:
-        raise SamplesError(f"no mismatch runs under {folder}")
+    for folder in folders:
+        logs = [log for log in sorted(Path(folder).glob("*/run.log")) if RUN_FOLDER.match(log.parent.name)]
+        if not logs:
+            raise SamplesError(f"no mismatch runs under {folder}")
+        for log in logs:
+            match = RUN_FOLDER.match(log.parent.name)
+            key = match["corner"], int(match["sample"])
+            if key in runs:
+                raise SamplesError(f"{key[0]} sample {key[1]} appears twice, again in {log}")
+            try:
+                runs[key] = reader(log.read_text())
+            except WaveformError as error:
+                raise SamplesError(f"{log}: {error}") from error
     return runs
 
 
@@ -109,8 +113,8 @@ def recovery_table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.calibration_samples")
-    parser.add_argument("calibration", help="the calibration bench's run folders, one per corner and sample")
-    parser.add_argument("--recovery", help="the recovery bench's run folders for the same samples")
+    parser.add_argument("calibration", nargs="+", help="folders of the calibration bench's runs, one per corner and sample")
+    parser.add_argument("--recovery", nargs="+", help="folders of the recovery bench's runs for the same samples")
     parser.add_argument("--samples", type=int, required=True, help="samples expected at each corner")
     arguments = parser.parse_args(argv)
     try:

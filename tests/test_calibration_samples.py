@@ -129,3 +129,23 @@ def test_logs_of_one_sample(capsys):
     assert found["recovery_wrong_samples"] == 0
     row = next(line for line in out.splitlines() if line.lstrip().startswith("ss_hot"))
     assert row.split() == ["ss_hot", "1", "30", "0.12", "0.12", "18.16"]
+
+
+def test_runs_of_two_corners_together(tmp_path, capsys):
+    write_calibration(tmp_path / "slow", "ss_hot", 1, 31, -0.4)
+    write_calibration(tmp_path / "fast", "ff_cold", 1, 35, 0.3)
+    status = calibration_samples.main([str(tmp_path / "slow" / "calibration"), str(tmp_path / "fast" / "calibration"),
+                                       "--samples", "1"])
+    found = figures(capsys.readouterr().out)
+    assert status == 0
+    assert found["all_residual_low_mv"] == pytest.approx(-0.4)
+    assert found["all_residual_high_mv"] == pytest.approx(0.3)
+
+
+def test_sample_in_two_folders_fails(tmp_path, capsys):
+    write_calibration(tmp_path / "first", "ss_hot", 1, 31, -0.4)
+    write_calibration(tmp_path / "second", "ss_hot", 1, 31, -0.4)
+    status = calibration_samples.main([str(tmp_path / "first" / "calibration"), str(tmp_path / "second" / "calibration"),
+                                       "--samples", "1"])
+    assert status == 1
+    assert "twice" in capsys.readouterr().err

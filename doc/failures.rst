@@ -188,6 +188,17 @@ Calibration
   circuit, sample 9 at ss_hot stops on code 34 and leaves -0.38 mV, and every one of the
   40 samples lies within -0.85 and +0.03 mV. The residual leans negative by about half a
   step, as a search that truncates to one side of the null would leave it.
+- **Residual leaned half a step negative.** The controller's search truncates, so the
+  code it kept left the comparator leaning negative by up to one step, and the 40 CI
+  samples lay within -0.73 and +0.02 mV. The recovery bench held code 32, where the
+  extracted comparator at ss_hot leaves -0.54 mV, and its 1.2 mV decision took 19.79 ns
+  against the limit of 20 ns. One trim unit on outp, switched on by the new search pin
+  during the search, now leans the comparator half a step negative while it is trimmed,
+  and the recovery bench applies the code that its own calibration finds. The 20 ss_hot
+  samples leave -0.30 to +0.21 mV (step 0.70 mV) and the 20 ff_cold samples -0.40 to
+  +0.35 mV (step 0.74 mV), and the recovery at ss_hot takes
+  17.51 ns at code 31 (Comparator calibration and recovery, commit d3c654a). Most of the
+  gain came with that commit's comparator, which takes 17.80 ns at code 32.
 - **The as-used searches ran the idle case twice.** The bench first selected its two cases
   by comparing a loop word with a string in an ngspice ``if``, which is never true, so
   both searches stopped the clock. The cases are now numbered.
@@ -337,6 +348,29 @@ Comparator layout
   ss_hot is 118 uV (latch term 56.2 uV over a 1.33 ns window) and the extracted noise
   97.8 uV (latch term 35.2 uV over 2.25 ns), against 250 uV, in a run of both benches
   at ss_hot while working.
+
+- **Noise bench off-centre on a mismatch draw.** The clocked comparator decided at
+  code 32 with 0.5 mV each way, so on a draw whose offset at code 32 was beyond 0.5 mV
+  both decisions went the same way, the trip measure failed and the block runs stopped
+  (Design review, section Review of the drawn comparator). The clocked comparator now
+  searches its own code with the search pin high and then its trip point, and the
+  decisions and the held comparators are placed about that point.
+- **Loop index lost with its plot.** The first noise run with the search printed t_int
+  as 5e8 ns. The loop's index was first made after the search's transients, so it lived
+  in one of their plots and was gone once the next transient ran, and every measure that
+  used it failed. It is now made with the other vectors before the first analysis.
+- **Kickback with the plates far apart (open).** With the plates 600 mV apart, only one
+  side of the input pair conducts when the tail turns on. In a probe of the far positive
+  case at tt the held difference fell 3.1 mV within 1 ns of the clkc edge and came back
+  when the latch decided and the gated tail stopped, so the kick is the conducting side's
+  gate charge onto its floating plate. The kickback figure is 1.50 LSB at tt,
+  0.97 at ss_hot, 1.32 at ss_cold and 2.15 at ff_cold, against the stretch goal of
+  0.25 LSB, and every one comes from the far cases. With the plates 3 mV apart the kick is
+  0.05 to 0.10 LSB, and 0.5 ns before the next edge less than 1e-4 LSB is left in every
+  case (kickback bench, commit d3c654a). A 600 mV decision cannot be turned by 3 mV, so
+  conversions are not affected, but the stretch row is missed. Cancelling the kick would
+  need cross-coupled capacitors or a smaller pair, which is a change to the drawn
+  comparator.
 
 Bootstrap device voltages
 -------------------------

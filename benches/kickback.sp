@@ -16,6 +16,7 @@ Wescal comparator kickback onto floating DAC top plates, far apart and close tog
 * | close positive | +3 mV   | 265 ns      | 295 to 360 | 322.5 ns |
 * | far negative   | -600 mV | 390 ns      | 420 to 485 | 447.5 ns |
 .param far = 600m close = 3m
+.param c5 = 1 c4 = 0 c3 = 0 c2 = 0 c1 = 0 c0 = 0
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -24,11 +25,12 @@ vground vss 0 0
 * CLOCK
 vclock clock_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 500
-venable enable_source 0 pwl(0 0 50n 0 50.2n {vdd} 110n {vdd} 110.2n 0
+venable enable_source enable_search pwl(0 0 50n 0 50.2n {vdd} 110n {vdd} 110.2n 0
 + 170n 0 170.2n {vdd} 235n {vdd} 235.2n 0
 + 295n 0 295.2n {vdd} 360n {vdd} 360.2n 0
 + 420n 0 420.2n {vdd} 485n {vdd} 485.2n 0)
 renable enable_source enable 500
+venable_search enable_search 0 0
 xclock clk enable clkc clki vdd vss clock_buffer
 cclki clki vss 20f $ wire: controller clock pins
 
@@ -58,18 +60,25 @@ rbottom_n bottom_n_source bottom_n 500
 xdac_p inp bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p bottom_p cdac
 xdac_n inn bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n bottom_n cdac
 
-* TRIM CODE
-vtrim_high trim_high_source 0 {vdd}
-rtrim5 trim_high_source trim5 500
-vtrim_low trim_low_source 0 0
-rtrim4 trim_low_source trim4 500
-rtrim3 trim_low_source trim3 500
-rtrim2 trim_low_source trim2 500
-rtrim1 trim_low_source trim1 500
-rtrim0 trim_low_source trim0 500
+* TRIM CODE AND SEARCH PIN
+* The comparator takes the code that its own search finds before the decisions.
+vcode5 code5_source 0 {c5*vdd}
+vcode4 code4_source 0 {c4*vdd}
+vcode3 code3_source 0 {c3*vdd}
+vcode2 code2_source 0 {c2*vdd}
+vcode1 code1_source 0 {c1*vdd}
+vcode0 code0_source 0 {c0*vdd}
+rcode5 code5_source trim5 500
+rcode4 code4_source trim4 500
+rcode3 code3_source trim3 500
+rcode2 code2_source trim2 500
+rcode1 code1_source trim1 500
+rcode0 code0_source trim0 500
+vsearch search_source 0 0
+rsearch search_source search 500
 
 * COMPARATOR
-xcomparator inp inn clkc vss trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss outp outn latchp latchn comparator
+xcomparator inp inn clkc search trim5 trim4 trim3 trim2 trim1 trim0 comp vdd vss outp outn latchp latchn comparator
 ccomp comp vss 30f $ wire: route to the controller bridge
 
 * SIMULATOR SETTINGS
@@ -79,6 +88,61 @@ ccomp comp vss 30f $ wire: route to the controller bridge
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn) v(comp)
+
+* BOOKKEEPING
+* Vectors made before the first analysis live in the const plot and survive every run.
+let supply = 0
+let code = 0
+let trial = 32
+let code_level = 0
+let decision = 0
+
+* TRIM SEARCH
+* The controller's rule with the plates on vtop, the search pin high and the clock enabled
+* from the start: a high decision clears the trial bit. Each bit is one evaluation from
+* rest, read before the clock falls.
+let supply = @vsupply[dc]
+alter vsearch dc = $&supply
+alter venable_search dc = $&supply
+repeat 6
+  let code = code + trial
+  let code_level = supply*(floor(code/32) - 2*floor(code/64))
+  alter vcode5 dc = $&code_level
+  let code_level = supply*(floor(code/16) - 2*floor(code/32))
+  alter vcode4 dc = $&code_level
+  let code_level = supply*(floor(code/8) - 2*floor(code/16))
+  alter vcode3 dc = $&code_level
+  let code_level = supply*(floor(code/4) - 2*floor(code/8))
+  alter vcode2 dc = $&code_level
+  let code_level = supply*(floor(code/2) - 2*floor(code/4))
+  alter vcode1 dc = $&code_level
+  let code_level = supply*(code - 2*floor(code/2))
+  alter vcode0 dc = $&code_level
+  tran 0.05n 40n 0 0.05n
+  let decision = v(comp)[length(v(comp)) - 1]
+  if decision > supply/2
+    let code = code - trial
+  end
+  let trial = trial/2
+end
+echo "trim_code = $&code"
+
+* DECISIONS
+* The reset takes the searched code from the parameters and undoes every alter, so the
+* search pin is low again and the clock is gated as in the table.
+let code_level = floor(code/32) - 2*floor(code/64)
+alterparam c5 = $&code_level
+let code_level = floor(code/16) - 2*floor(code/32)
+alterparam c4 = $&code_level
+let code_level = floor(code/8) - 2*floor(code/16)
+alterparam c3 = $&code_level
+let code_level = floor(code/4) - 2*floor(code/8)
+alterparam c2 = $&code_level
+let code_level = floor(code/2) - 2*floor(code/4)
+alterparam c1 = $&code_level
+let code_level = code - 2*floor(code/2)
+alterparam c0 = $&code_level
+reset
 tran 0.05n 510n 0 0.05n
 
 * MEASURES

@@ -367,7 +367,8 @@ Comparator layout
   0.97 at ss_hot, 1.32 at ss_cold and 2.15 at ff_cold, against the stretch goal of
   0.25 LSB, and every one comes from the far cases. With the plates 3 mV apart the kick is
   0.05 to 0.10 LSB, and 0.5 ns before the next edge less than 1e-4 LSB is left in every
-  case (kickback bench, commit d3c654a). A 600 mV decision cannot be turned by 3 mV, so
+  case (kickback bench at each corner, commit 12ff5d0, at the searched code 31, which
+  gave the same figures within 0.001 LSB as code 32 on commit d3c654a). A 600 mV decision cannot be turned by 3 mV, so
   conversions are not affected, but the stretch row is missed. Cancelling the kick would
   need cross-coupled capacitors or a smaller pair, which is a change to the drawn
   comparator.

@@ -95,6 +95,10 @@ ccomp comp vss 30f $ wire: route to the controller bridge
 set num_threads=1
 option noinit
 
+* The transients solve with KLU, about three times faster here than the sparse solver.
+* The reset before the noise analyses restores the sparse solver from the options line.
+option klu
+
 * BOOKKEEPING
 * Vectors made before the first analysis live in the const plot and survive every run.
 let index = 0

@@ -892,3 +892,58 @@ cost about 31 CPU minutes against 74. By hand, ff_cold sample 1 took 86,072 iter
 against the old bench's 174,542. ff_cold stays dearer than ss_hot, because its operating
 points still fall back to gmin stepping, 44 times in the 30 transients of sample 1
 against 62 times in the old bench's 45.
+
+Noise bench solver
+------------------
+
+The noise bench's clocked comparator searches its own code and trip point in fourteen
+transients before the noise analyses, and the deck's sparse solver, which the noise
+analyses need, made a run take 347 CPU s at tt and 255 at ss_hot (commit 214ec05). From
+commit 56cf0d9 the transients run on KLU, and the reset before the noise analyses brings
+back the sparse solver of the deck's options line. The solver changes neither the maximum
+step nor reltol. Both runs below are ``signoff sim signoff/wescal.toml noise`` on one
+thread, CPU seconds being user time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Solver for the transients
+     - Code
+     - Trip point (mV)
+     - t_int (ns)
+     - Preamp gain
+     - Noise (uV)
+     - CPU s
+   * - tt
+     - sparse
+     - 31
+     - 0.047
+     - 11.712
+     - 8.6037
+     - 90.97
+     - 347
+   * - tt
+     - KLU
+     - 31
+     - 0.047
+     - 11.712
+     - 8.6037
+     - 90.97
+     - 199
+   * - ss_hot
+     - sparse
+     - 31
+     - 0.047
+     - 16.134
+     - 8.6258
+     - 98.40
+     - 255
+   * - ss_hot
+     - KLU
+     - 31
+     - 0.047
+     - 16.134
+     - 8.6257
+     - 98.40
+     - 170

@@ -95,8 +95,8 @@ ccomp comp vss 30f $ wire: route to the controller bridge
 set num_threads=1
 option noinit
 
-* The transients solve with KLU, which takes 40 % off the run. The reset before the noise
-* analyses restores the sparse solver from the options line.
+* The transients solve with KLU, which takes a third or more off the run. The reset
+* before the noise analyses restores the sparse solver from the options line.
 option klu
 
 * BOOKKEEPING

@@ -6,6 +6,11 @@ Wescal start-up calibration and comparator offset before and after trim, one mis
 .param vdiff = 0 force = 0 c5 = 1 c4 = 0 c3 = 0 c2 = 0 c1 = 0 c0 = 0
 .param release = 12.5n idle_from = 1 idle_to = 2
 
+* COMPARATOR
+* The comparator is the first instance that draws mismatch, so that each sample is the same
+* comparator here and in the recovery bench.
+xcomparator inp inn clkc search_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
+
 * SUPPLY, CLOCK AND RESET
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -24,18 +29,19 @@ rnegative negative_source inn 500
 xload_p inp vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
 xload_n inn vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 $ one array, 8.19 pF
 
-* COMPARATOR, CLOCK AND CONTROLLER
+* CLOCK AND CONTROLLER
 xclock clk enable_applied clkc clki vdd vss clock_buffer
-xcomparator inp inn clkc strong trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0 comp vdd vss outp outn latchp latchn comparator
 xcontroller clki rst_n comp sample track enable strong
 + dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + trim5 trim4 trim3 trim2 trim1 trim0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 data_valid cal_done vdd vss controller_cosim
 
 * TRIM OVERRIDE
-* Bench logic only. With force high the trim code comes from c5..c0 and the comparator
-* clock runs freely, so that the offset can be searched at any code. The window stops the
-* free clock between idle_from and idle_to, as a frame's idle clocks do.
+* Bench logic only. With force high the trim code comes from c5..c0, the search pin is
+* held low as in conversion, and the comparator clock runs freely, so that the offset can
+* be searched at any code. The controller sits in reset meanwhile, and its strong output,
+* which drives the search pin during calibration, stays high. The window stops the free
+* clock between idle_from and idle_to, as a frame's idle clocks do.
 vforce force_source 0 {force*vdd}
 vwindow window_source 0 pwl(0 {vdd} {idle_from} {vdd} {idle_from+0.2n} 0 {idle_to} 0 {idle_to+0.2n} {vdd})
 vcode5 code5 0 {c5*vdd}
@@ -49,11 +55,12 @@ vcode0 code0 0 {c0*vdd}
 .model gate_and d_and(rise_delay=20p fall_delay=20p input_load=1f)
 .model gate_or d_or(rise_delay=20p fall_delay=20p input_load=1f)
 .model gate_not d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
-asense [force_source window_source enable trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
-+ [d_force d_window d_enable d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
+asense [force_source window_source enable strong trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0]
++ [d_force d_window d_enable d_strong d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sense
 anot d_force d_keep gate_not
 afree [d_force d_window] d_free gate_and
 aenable [d_enable d_free] d_enable_applied gate_or
+asearch [d_strong d_keep] d_search_applied gate_and
 akeep5 [d_trim5 d_keep] d_kept5 gate_and
 akeep4 [d_trim4 d_keep] d_kept4 gate_and
 akeep3 [d_trim3 d_keep] d_kept3 gate_and
@@ -72,8 +79,8 @@ aapply3 [d_kept3 d_forced3] d_applied3 gate_or
 aapply2 [d_kept2 d_forced2] d_applied2 gate_or
 aapply1 [d_kept1 d_forced1] d_applied1 gate_or
 aapply0 [d_kept0 d_forced0] d_applied0 gate_or
-adrive [d_enable_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 d_applied0]
-+ [enable_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0] drive
+adrive [d_enable_applied d_search_applied d_applied5 d_applied4 d_applied3 d_applied2 d_applied1 d_applied0]
++ [enable_applied search_applied trim_applied5 trim_applied4 trim_applied3 trim_applied2 trim_applied1 trim_applied0] drive
 
 * SIMULATOR SETTINGS
 * Chosen by the studies in Convergence studies, sections Comparator benches and
@@ -128,12 +135,13 @@ set found = "$&found"
 * | 32         | -60 to 60, 11, 0.06 mV      | -30 to 30, 10                     |
 * | 0          | -60 to 60, 7, 0.94 mV       | 15 mV from 17 mV above code 32, 4 |
 * | 63         | -60 to 60, 7, 0.94 mV       | 15 mV from 32 mV below code 32, 4 |
-* | controller | -6 to 6, 8, 0.05 mV         | -0.375 to 1.125, 5                |
+* | controller | -6 to 6, 8, 0.05 mV         | -0.75 to 0.75, 5                  |
 *
 * Codes 0 and 63 feed only the range margin, which stays above 12 mV. The reach of 31 or
-* 32 trim steps from code 32 (20 to 26 mV) puts their flips inside the narrow windows, and
-* the residual leans to positive flips by about half a step. Results are kept in shell
-* variables, because every run starts a new plot and leaves the earlier vectors behind.
+* 32 trim steps from code 32 (20 to 26 mV) puts their flips inside the narrow windows. The
+* search unit centres the controller's flip within about half a step of zero. Results are
+* kept in shell variables, because every run starts a new plot and leaves the earlier vectors
+* behind.
 alterparam force = 1
 alterparam release = 1
 reset
@@ -183,8 +191,8 @@ foreach code 32 0 63 $found
     set halvings = 4
   end
   if $position = 4
-    set low = -0.375
-    set high = 1.125
+    set low = -0.75
+    set high = 0.75
     set halvings = 5
     set wide_low = -6
     set wide_high = 6

@@ -137,6 +137,7 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contact
         gates = [(0, fingers - 1, gates)]
     bar_bottom = top + BAR_OFFSET
     bar_top = bar_bottom + BAR
+    cuts = []
     for first, last, net in gates:
         left = x0 + END + first * pitch
         finger_right = x0 + END + last * pitch + length
@@ -157,6 +158,13 @@ def fet(drawing, x0, y0, kind, width, length, columns, gates, lvt=False, contact
         drawing.box("met1", centre - 0.115, y - 0.185, centre + 0.115, y + 0.185)
         drawing.box("npc", centre - 0.185, y - 0.185, centre + 0.185, y + 0.185)
         terminals.append(Terminal(centre, y + 0.185, net, True))
+        cuts.append(centre)
+
+    # nitride cuts closer than their spacing rule are joined into one
+    for first, second in zip(cuts, cuts[1:]):
+        if second - first - 0.37 < 0.27:
+            y = (bar_bottom + bar_top) / 2
+            drawing.box("npc", first, y - 0.185, second, y + 0.185)
     return terminals, (x0, y0, right, top)
 
 
@@ -226,6 +234,17 @@ class Channel:
         for net, xs in spans.items():
             xs += places(trunks, net)
         self.ranges = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in spans.items()}
+
+        # Two nets of a pair that both cross the axis, and whose tracks are not already
+        # mirror images, get tracks of the same length about the axis, because the
+        # common-centroid input pair puts one side's columns further out than the other's.
+        for net, partner in mirrors.items():
+            if net in self.ranges and partner in self.ranges:
+                (low, high), (other_low, other_high) = self.ranges[net], self.ranges[partner]
+                mirrored = abs(low + other_high) < 0.01 and abs(high + other_low) < 0.01
+                if low < 0 < high and other_low < 0 < other_high and not mirrored:
+                    reach = max(-low, high, -other_low, other_high)
+                    self.ranges[net] = (-reach, reach)
 
         shared, stacked, central, loose = [], [], [], []
         placed = {"vss", "vdd"}
@@ -420,8 +439,8 @@ def sequence(x0, specs, gap=1.0):
     x = x0
     for spec in specs:
         items.append((snap(x), spec))
-        x += spec_width(spec) + gap
-    return items, x - gap
+        x += spec_width(spec) + spec.get("space", gap)
+    return items, x - specs[-1].get("space", gap)
 
 
 def stack(drawing, rows, y0, trunks, mirrors):
@@ -465,7 +484,7 @@ def mirrored(spec):
         return spec
     if "resistor" in spec:
         return dict(spec, resistor=tuple(MIRRORS.get(net, net) for net in reversed(spec["resistor"])))
-    columns = [MIRRORS.get(net, net) for net in reversed(spec["columns"])]
+    columns = spec.get("twin") or [MIRRORS.get(net, net) for net in reversed(spec["columns"])]
     fingers = len(columns) - 1
     gates = spec["gates"]
     if isinstance(gates, str):
@@ -495,7 +514,7 @@ def symmetric(kind, centre=(), right=(), right_extra=(), left_extra=(), gap=1.0,
     unpaired devices and a tap at each end."""
     supply = "vdd" if kind == "p" else "vss"
     right = with_taps(right, supply)
-    width = sum(spec_width(spec) for spec in centre) + gap * (len(centre) - 1)
+    width = sum(spec_width(spec) + spec.get("space", gap) for spec in centre) - centre[-1].get("space", gap) if centre else 0
     items, edge = sequence(-snap(width / 2), centre, gap) if centre else ([], -0.5)
     halves, edge = sequence(edge + gap, right, gap) if right else ([], edge)
     items += halves
@@ -537,12 +556,17 @@ def bias_rows():
     return [plain("n", [m1, m1, m2, m6, m7, m1, m1]), plain("p", [m3, m4, m5])]
 
 
+DRIVERS = [(f"t{bit}", f"bitb{bit}", f"sn{bit}", f"sp{bit}", size)
+           for bit, size in zip(range(5, -1, -1), (8, 4, 2, 1, 1, 1))]
+DRIVERS.append(("search", "bitb_search", "search_on", "search_off", 1))
+
+
 def driver_rows():
     nfets, pfets = [], []
-    for bit, size in zip(range(5, -1, -1), (8, 4, 2, 1, 1, 1)):
-        nfets.append(fet_spec(0.65, 0.15, ["vss", f"bitb{bit}"], f"t{bit}"))
-        pfets.append(fet_spec(1.0, 0.15, ["vdd", f"bitb{bit}"], f"t{bit}"))
-        for output, gate in ((f"sn{bit}", f"bitb{bit}"), (f"sp{bit}", f"sn{bit}")):
+    for bit, inverted, on, off, size in DRIVERS:
+        nfets.append(fet_spec(0.65, 0.15, ["vss", inverted], bit))
+        pfets.append(fet_spec(1.0, 0.15, ["vdd", inverted], bit))
+        for output, gate in ((on, inverted), (off, on)):
             nfets.append(fet_spec(snap(0.65 * size), 0.15, ["vss", output], gate))
             pfets.append(fet_spec(size, 0.15, ["vdd", output], gate))
     return [plain("n", nfets), plain("p", pfets)]
@@ -564,28 +588,33 @@ def preamp_rows():
     inverter_n = fet_spec(1.3, 0.15, ["vss", "clkb"], "clkc")
 
     # tail gate stacks, one each side with the latch inputs in mirrored order
-    stack = [fet_spec(1.0, 0.15, ["gate", "stackp1"], "latchp"),
-             fet_spec(1.0, 0.15, ["stackp1", "stackp2"], "latchn"),
-             fet_spec(2.0, 0.15, ["stackp2", "vss"], "clkc")]
+    stack = [fet_spec(2.0, 0.15, ["gate", "stackp1"], "clkc"),
+             fet_spec(1.0, 0.15, ["stackp1", "stackp2"], "latchp"),
+             fet_spec(1.0, 0.15, ["stackp2", "vss"], "latchn")]
     source_row = symmetric("n", centre=[tail_reset], right=[degeneration, drain_reset] + stack,
                            right_extra=[inverter_n])
 
     # common-centroid pair ABBA (A: inn to dp from sourcep, B: inp to dn from sourcen).
-    # The two sides have their own sources, so each letter pair is its own diffusion.
+    # The two sides have their own sources, so each letter pair is its own diffusion, and
+    # the two B pairs stand apart, so that both sources have four end columns.
     # The end dummies sit wholly on vdd, because a dummy on a source put 70 fF on it.
     outer = fet_spec(13.7, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
-    inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen", "dn", "sourcen"], "inp", lvt=True)
+    inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen"], "inp", lvt=True)
+    # The dummies stand further off, since only sourcep's columns face them.
     dummy = fet_spec(13.7, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
-    pair_row = symmetric("p", centre=[dummy, outer, inner, outer, dummy])
+    apart = 2.5
+    pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, inner, inner, dict(outer, space=apart), dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
-    integration = fet_spec(2.0, 2.0, ["vdd"] * 6, "outn", lvt=True)
-    integration_fine = fet_spec(2.0, 1.45, ["vdd", "vdd"], "outn", lvt=True)
+    integration = fet_spec(2.0, 1.8, ["vdd"] * 6, "outn", lvt=True)
+    integration_fine = fet_spec(2.0, 0.45, ["vdd", "vdd"], "outn", lvt=True)
     cascode_row = symmetric("p", right=[cascode, integration, integration_fine], joined=("outp", "outn"))
 
     unit = lambda count, bit: fet_spec(0.42, 0.35, [f"sn{bit}"] * (count + 1), "outn", lvt=True)
     trim_large = symmetric("p", right=[unit(16, 5), unit(16, 5)], joined=("outp", "outn"))   # 32 units in two halves
-    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0)],
+    # The search unit's twin on outn is tied off, so that both outputs carry one more unit.
+    search = dict(fet_spec(0.42, 0.35, ["vss", "vss"], "outn", lvt=True), twin=["search_on", "search_on"])
+    trim_small = symmetric("p", right=[unit(16, 4), unit(8, 3), unit(4, 2), unit(2, 1), unit(1, 0), search],
                            joined=("outp", "outn"))
 
     return [tail_row, source_row, pair_row, cascode_row, trim_large, trim_small]
@@ -594,13 +623,15 @@ def preamp_rows():
 def latch_rows():
     # The preamp's output resets and the SR latch's input inverters share the StrongARM's
     # rows, which keeps the output and latch trunks short.
-    pair = fet_spec(4.0, 0.5, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    # The input pair is two fingers a side, drawn A B A B, which mirrors each side's nets
+    # onto the other's about the axis.
+    pair = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
-    tail = fet_spec(2.0, 0.15, ["vss", "tail_s"], "clk_s")
+    tail = fet_spec(6.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
+    strongarm_n = symmetric("n", centre=[pair, pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
@@ -627,7 +658,7 @@ def latch_rows():
 # opposite phase side by side double their load.
 TRUNKS = {
     "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
-    "clkb": (-9, 9), "clk_s": 11, "clkb_s": -11, "clkc": (-15, 15),
+    "clkb": (-9, 9), "clk_s": (-11, 11), "clkb_s": -19, "clkc": (-15, 15),
     "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
     "tail": 0, "dp": -2, "dn": 2, "gate": (-17, 17), "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,
@@ -636,8 +667,9 @@ TRUNKS = {
 }
 TRUNKS.update({f"sp{bit}": -30 - (5 - bit) for bit in range(6)})
 TRUNKS.update({f"sn{bit}": 30 + (5 - bit) for bit in range(6)})
+TRUNKS.update({"search_on": -36, "search_off": -37})
 
-PORTS = ["inp", "inn", "clkc", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss",
+PORTS = ["inp", "inn", "clkc", "search", "t5", "t4", "t3", "t2", "t1", "t0", "comp", "vdd", "vss",
          "outp", "outn", "latchp", "latchn"]
 
 
@@ -663,10 +695,10 @@ def draw(path):
     # local trunks of the trim drivers sit over their own devices
     trunks = dict(TRUNKS)
     drivers = rows[2].items
-    for bit in range(6):
-        x = next(x for x, spec in drivers if spec.get("gates") == f"t{bit}")
-        trunks[f"t{bit}"] = snap(x)
-        trunks[f"bitb{bit}"] = snap(x + 1.0)
+    for bit, inverted, _, _, _ in DRIVERS:
+        x = next(x for x, spec in drivers if spec.get("gates") == bit)
+        trunks[bit] = snap(x)
+        trunks[inverted] = snap(x + 1.0)
 
     resistor_channel = Channel(terminals, trunks, MIRRORS)
     resistor_channel.bottom = 26.5

@@ -22,6 +22,9 @@ PAIRS = [("sourcep/sourcen", "xpreamp_sourcep", "xpreamp_sourcen"),
 PAIRS += [(f"sp{bit}/sn{bit}", f"xtrim_sp{bit}", f"xtrim_sn{bit}") for bit in range(5, -1, -1)]
 JUNCTIONS = ("sourcep/sourcen", "dp/dn")
 LATCH = "latchp/latchn"
+# Each trim group's net couples to the output whose units it drives, and that coupling
+# adds to the group's weight.
+OUTPUTS = {f"sp{bit}/sn{bit}": ("outp", "outn") for bit in range(6)}
 CLOCKS = ("clkc", "xpreamp_clkb", "xlatch_clk", "xlatch_clkb")
 SUPPLIES = ("vdd", "vss")
 
@@ -98,6 +101,10 @@ def table(junctions, wiring):
         for supply in SUPPLIES:
             rows.append((pair, f"wiring to {supply}", wiring_to(wiring, left, {supply}),
                          wiring_to(wiring, right, {supply}), "fF"))
+        if pair in OUTPUTS:
+            own_left, own_right = OUTPUTS[pair]
+            rows.append((pair, f"coupling to {own_left}/{own_right}", wiring_to(wiring, left, {own_left}),
+                         wiring_to(wiring, right, {own_right}), "fF"))
         if pair == LATCH:
             for clock in CLOCKS:
                 rows.append((pair, f"coupling to {clock}", wiring_to(wiring, left, {clock}),

@@ -34,6 +34,11 @@ def test_known_junctions_and_wiring():
     assert rows[("latchp/latchn", "wiring")] == pytest.approx((1.5, 1.2))
 
 
+def test_trim_group_couples_to_its_own_output():
+    rows = rows_by_key(netlist("Cd xtrim_sp5 outp 1.3e-15\nCe xtrim_sn5 outn 1.1e-15\nCf xtrim_sn5 outp 0.4e-15"))
+    assert rows[("sp5/sn5", "coupling to outp/outn")] == pytest.approx((1.3, 1.1))
+
+
 def test_capacitors_between_the_same_nets_add():
     rows = rows_by_key(netlist("Cx outn vss 2e-15\nCy vss outn 1e-15"))
     assert rows[("outp/outn", "wiring to vss")] == pytest.approx((1.0, 4.0))

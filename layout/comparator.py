@@ -600,10 +600,12 @@ def preamp_rows():
     # The end dummies sit wholly on vdd, because a dummy on a source put 70 fF on it.
     outer = fet_spec(13.7, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
     inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen"], "inp", lvt=True)
-    # The dummies stand further off, since only sourcep's columns face them.
+    # A third dummy between the B pairs gives sourcen as many columns facing vdd as
+    # sourcep, whose outer columns face the end dummies. All three stand equally far off.
     dummy = fet_spec(13.7, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
     apart = 2.5
-    pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, inner, inner, dict(outer, space=apart), dummy])
+    pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, dict(inner, space=apart),
+                                      dict(dummy, space=apart), inner, dict(outer, space=apart), dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
     integration = fet_spec(2.0, 1.8, ["vdd"] * 6, "outn", lvt=True)

@@ -631,7 +631,7 @@ def latch_rows():
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
-    tail = fet_spec(6.0, 0.15, ["vss", "tail_s"], "clk_s")
+    tail = fet_spec(4.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
     strongarm_n = symmetric("n", centre=[pair, pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
@@ -657,10 +657,12 @@ def latch_rows():
 # Trunks of the two outputs and of the latch nodes stay near the axis. A clock that
 # passes the trim rows climbs on a trunk each side, since a trunk on one side crosses
 # only one output's tracks. Clock trunks stay apart from each other, since two clocks of
-# opposite phase side by side double their load.
+# opposite phase side by side double their load. The StrongARM's clock keeps one trunk,
+# because a second one evened its coupling to the latch nodes by 0.2 fF but added 15 fF
+# that the clock charges at every decision.
 TRUNKS = {
     "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
-    "clkb": (-9, 9), "clk_s": (-11, 11), "clkb_s": -19, "clkc": (-15, 15),
+    "clkb": (-9, 9), "clk_s": 11, "clkb_s": -11, "clkc": (-15, 15),
     "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
     "tail": 0, "dp": -2, "dn": 2, "gate": (-17, 17), "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,

@@ -11,7 +11,7 @@ XM4 clk clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * their common mode passes the lvt threshold. The pair is wide, so that it fires at a
 * lower output level and sooner after the clock. L of 0.35 um trips lower than 0.25 or
 * 0.5 um at this width.
-XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 40, above the pair's 34, so the pair and not the tail sets the discharge
+XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 27, since 6 um won only 0.1 ns of recovery for more clock charge
 XM6 sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two fingers of 6 um, 4.2 um2 for a low trip and offset
 XM6b sp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second finger
 XM7 sn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM6, the other side of the pair

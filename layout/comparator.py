@@ -625,15 +625,16 @@ def preamp_rows():
 def latch_rows():
     # The preamp's output resets and the SR latch's input inverters share the StrongARM's
     # rows, which keeps the output and latch trunks short.
-    # The input pair is two fingers a side, drawn A B A B, which mirrors each side's nets
-    # onto the other's about the axis.
-    pair = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    # The input pair is two fingers a side, drawn A B B A, so that sp_s and sn_s each have
+    # two end columns. Drawn A B A B, it put 0.28 mV more offset at code 32 at ss_hot.
+    pair_left = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    pair_right = fet_spec(6.0, 0.35, ["sn_s", "tail_s", "sp_s"], [(0, 0, "outn"), (1, 1, "outp")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
     tail = fet_spec(4.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair, pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
+    strongarm_n = symmetric("n", centre=[pair_left, pair_right], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")

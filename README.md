@@ -72,12 +72,16 @@ climb on met3 trunks placed by hand. Every finger has the width of one schematic
 because the models are binned by width.
 
 - The input pair is common-centroid, A B B A, each letter two 13.7 um fingers sharing a
-  drain, with a dummy finger wholly on vdd at each end of the row.
+  drain, with a dummy finger wholly on vdd at each end of the row and one between the
+  B pairs, so that both sources face vdd alike.
 - Everything on outp is drawn left and mirrored right for outn: cascode, C_out, the trim
   groups and the output reset.
-- The StrongARM's input pair sits either side of a shared tail column, and its
+- The StrongARM's input pair is two 6 um fingers a side, drawn A B B A, and its
   cross-coupled devices, its resets and the SR latch's inputs are mirrored the same way.
 - Each channel has supply tracks at its edges, so that no clock runs beside an output.
+
+Comparator layout, section Matched-pair parasitics, gives each matched pair's extracted
+capacitance.
 
 | Figure (extracted, comparator configuration in the CI run named under Results) | Value |
 |---|---|

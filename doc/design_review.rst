@@ -418,10 +418,11 @@ These runs were made while working and are not kept in the project.
        preamp's outputs have risen. With the clkc device at the top of each stack the
        schematic's latch nodes stay at 1.625 V.
      - minor
-     - Not fixed. The difference between the latch nodes is a fixed offset that the trim
-       search measures and removes, and the common-mode drop speeds the decision: the
-       reordered schematic took 15.15 ns in the recovery bench at ss_hot against 15.07 ns,
-       and the extracted comparator has 0.21 ns of room there. The noise bench's latch
-       window starts from the level 1 ns after the clock edge, so that the drop does not
-       lengthen it.
-     - noise and noise_schematic benches at every corner; trim bench (offset at code 32).
+     - Fixed at commit 3d64c82: the clkc device sits at the top of each stack, in the
+       schematic and the drawing alike. The trim bench's offset at code 32 at ss_hot moved
+       only from -0.535 to -0.496 mV with it, because half a step of that offset comes from
+       code 32 itself (Design failures, section Comparator). The noise bench's latch
+       window still starts from the level 1 ns after the clock edge.
+     - trim bench's offset at code 32 at every corner, at commit b430f34: -0.442 mV at
+       tt, -0.427 mV at ss_hot, -0.393 mV at ss_cold and -0.437 mV at ff_cold, each
+       within the step at its corner. Noise and noise_schematic benches at every corner.

@@ -94,6 +94,31 @@ Comparator
   switches dump into vss. Once the tail and drains were grounded in reset too, that charge
   counted them and C_out read 255 fF instead of about 195 fF. C_out and the tail current
   now come from a held point through the comparator's outp and outn ports.
+- **The tail gate did not set the offset at code 32.** With the latch-driven devices
+  above the clkc device in each stack of the preamp's tail gate, their channels drew
+  charge from the latch nodes at every clock edge, and the nominal offset at code 32 was
+  -0.535 mV at ss_hot. With the clkc device at the top of each stack it is -0.496 mV
+  (trim bench at ss_hot, commits 2693e79 and 3d64c82). Half a step of it comes from the
+  code itself, because at code 32 the outn side has 32 units on and the outp side 31,
+  which places the flip one unit (about 0.34 mV) below zero. The new order also costs
+  about 0.03 pJ a decision, since the stack nodes under the clkc device are charged when
+  the latch decides.
+- **The StrongARM's layout moved the offset at code 32.** At ss_hot the trim bench gave
+  -0.081 mV with the wider pair drawn A B B A (commit ab3f4f3), -0.627 mV once it was
+  drawn A B A B with the input pair's B groups apart (commit 1bff3fc) and -0.710 mV at
+  commit 77e288d. Drawing the StrongARM's pair A B B A again brought it to -0.427 mV
+  (commit b430f34). The rest of the move since commit ab3f4f3 was not split further.
+- **The wider StrongARM pair cost trim span.** Two 6 um fingers a side at L 0.35 um, in
+  place of one 4 um finger at L 0.5 um, fire the latch at a lower output level, but their
+  gates added about 15 fF to C_out, and the span at ss_hot fell to 19.30 mV (trim bench,
+  commit ab3f4f3). The integration capacitors were shortened from 2 to 1.8 um and the
+  fine pair from 1.45 to 0.45 um, which takes C_out down about 11 %.
+- **A second StrongARM clock trunk cost 3 % of the comparator's energy.** A trunk on
+  latchn's side evened the latch nodes' coupling to the StrongARM's clock (0.50 and
+  0.40 fF against 0.49 and 0.20 fF) but added 15 fF to the clock net. With the wider pair
+  and a 6 um tail, the energy of a decision in benches/comparator_power.sp at tt rose
+  from 2.10 pJ (commit 2693e79) to 2.19 pJ (commit 7482eeb). One trunk and a 4 um tail
+  bring it to 2.12 pJ and cost 0.15 ns of recovery at ss_hot.
 
 DAC and clock
 -------------

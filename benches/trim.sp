@@ -74,6 +74,7 @@ let codes = vector(13)
 compose codes values 0 1 2 3 4 7 8 15 16 31 32 62 63
 let offsets = vector(13)
 let window_misses = 0
+let coarse_misses = 0
 let window_low = 0
 let window_high = 0
 let low = 0
@@ -151,6 +152,7 @@ repeat 3
   let offsets[index] = (low + high)/2
   if offsets[index] - window_low < 0.05m | window_high - offsets[index] < 0.05m
     let window_misses = window_misses + 1
+    let coarse_misses = coarse_misses + 1
   end
   let step_index = step_index + 1
 end
@@ -276,8 +278,12 @@ echo "step_15_16_mv = $&step_15_16_mv"
 echo "step_31_32_mv = $&step_31_32_mv"
 echo "step_62_63_mv = $&step_62_63_mv"
 echo "search_misses = $&window_misses"
-if window_misses = 0
+* The span rests on the three coarse points alone, so a miss in a fine search withholds
+* only the step.
+if coarse_misses = 0
   echo "span_mv = $&span_mv"
+end
+if window_misses = 0
   echo "step_mv = $&step_mv"
 end
 echo "tail_ua = $&tail_ua"

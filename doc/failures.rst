@@ -116,9 +116,11 @@ Comparator
 - **A second StrongARM clock trunk cost 3 % of the comparator's energy.** A trunk on
   latchn's side evened the latch nodes' coupling to the StrongARM's clock (0.50 and
   0.40 fF against 0.49 and 0.20 fF) but added 15 fF to the clock net. With the wider pair
-  and a 6 um tail, the energy of a decision in benches/comparator_power.sp at tt rose
-  from 2.10 pJ (commit 2693e79) to 2.19 pJ (commit 7482eeb). One trunk and a 4 um tail
-  bring it to 2.12 pJ and cost 0.15 ns of recovery at ss_hot.
+  and a 6 um tail, the energy of a decision rose from 2.10 pJ (commit 2693e79) to
+  2.19 pJ (commit 7482eeb), in a short deck of the comparator alone at tt that was run
+  while working and is not kept (1 mV decisions of alternating sign at 16 MHz, less the
+  idle current). One trunk and a 4 um tail bring it to 2.12 pJ (commit b430f34). They cost
+  0.15 ns of recovery at ss_hot (18.09 against 17.94 ns, commits 77e288d and 8f174ea).
 
 DAC and clock
 -------------

@@ -172,6 +172,58 @@ The copy with sense sources reads 0.26 uW more in all than the power row of the 
 before the gating, although it now carries its drawn wiring, and the clock buffer draws
 2.6 uW more, since it drives the drawn comparator's clock wiring.
 
+Comparator power after the layout changes
+-----------------------------------------
+
+The comparator was changed after the run above: the clkc device moved to the top of each
+stack of the preamp's tail gate, the StrongARM's pair widened to two 6 um fingers a side
+with a 4 um tail, the integration capacitors shortened, and the input pair redrawn with a
+third dummy. ``make power-blocks`` at commit b430f34 gives the split below. Its two
+steps ran side by side on one thread each, the power bench in 23.4 CPU minutes and
+benches/power_blocks.py in 26.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Commit b430f34 (uW)
+     - Commit 7bc5aa0 (uW)
+   * - comparator, with its bias
+     - 23.75
+     - 23.28
+   * - DAC switch logic and bootstraps
+     - 12.95
+     - 12.79
+   * - clock buffer
+     - 6.62
+     - 6.67
+   * - top_bias (from vdd)
+     - 0.00
+     - 0.00
+   * - top switches
+     - 0.10
+     - 0.12
+   * - controller
+     - 14.78
+     - 14.93
+   * - reference (vref pin)
+     - 19.42
+     - 19.41
+   * - total
+     - 77.62
+     - 77.20
+
+The power row of the same run is 77.61 uW (vdd 43.40 uW, controller 14.78 uW, vref
+19.42 uW). The comparator draws 0.47 uW (2 %) more than before, so its aim of no rise is
+not met. A short deck of the comparator alone at tt (1 mV decisions of alternating sign at
+16 MHz, less the idle current), run while working and not kept, puts the energy of one
+decision at 2.101 pJ at commit 2693e79 and 2.119 pJ at commit b430f34, which accounts
+for about 0.2 uW at 1 MS/s. Split by the gate net of each pfet on vdd (on the drawing of
+commit 77e288d), the wider StrongARM pair takes 0.094 pJ more to reset its nodes and
+saves 0.076 pJ in the preamp's tail, since the latch fires sooner, and the reordered tail
+gate adds about 0.03 pJ (commit 3d64c82). The rest of the rise was not traced. The
+search unit, drawn at commit 2693e79, lies between the two runs of the table.
+
 Which code the bench converts
 -----------------------------
 

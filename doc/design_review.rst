@@ -398,7 +398,9 @@ Review of the drawn comparator
 Found while mending the trim and noise benches for the gated tail, by transient runs of
 the noise bench's clocked comparator at ss_hot with 0.5 mV of input, on the schematic
 and on the extracted comparator, and once on a schematic copy with the stacks reordered.
-These runs were made while working and are not kept in the project.
+These runs were made while working and are not kept in the project. Cases H4 and H5
+come from a later review of the comparator drawn at commit 51af77d (Design review of the
+Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
 
 .. list-table::
    :header-rows: 1
@@ -426,3 +428,30 @@ These runs were made while working and are not kept in the project.
      - trim bench's offset at code 32 at every corner, at commit b430f34: -0.442 mV at
        tt, -0.427 mV at ss_hot, -0.393 mV at ss_cold and -0.437 mV at ff_cold, each
        within the step at its corner. Noise and noise_schematic benches at every corner.
+   * - H4
+     - The input pair's row gave sourcep five diffusion terminals and sourcen four:
+       junction 15.89 against 11.78 um², wiring 20.42 against 17.71 fF, of which 5.03
+       against 2.29 fF to vdd. latchp coupled 0.50 fF to the StrongARM's clock and latchn
+       0.20 fF.
+     - minor
+     - The two B pairs stand apart, so that both sources have four end columns, and a
+       third vdd dummy stands between them, so that both face vdd alike. The junctions are
+       now equal, the wiring is 21.36 against 21.90 fF and 5.08 against 5.16 fF of it to
+       vdd. The clock coupling is left at 0.49 against 0.20 fF, since a second clock trunk
+       cost about 3 % of the comparator's energy (Comparator layout, section Imbalances
+       that remain).
+     - measure/pair_balance.py on the extracted comparator, whose table at commit
+       b430f34 is in Comparator layout, section Matched-pair parasitics.
+   * - H5
+     - The planted trim fault patches spice/trim_array.spice, but every bench that holds
+       the comparator simulates its extraction, so the fault is not caught.
+     - serious
+     - The fault stays in as a listed miss. A second one,
+       tests/faults/trim_msb_group_halved.patch, halves the most significant trim group on
+       both outputs in the schematic and the layout script alike, so that LVS still
+       matches and the trim bench sees the change.
+     - trim bench at every corner with the fault applied by hand at commit b221aca: LVS
+       matches, and trim_span misses at 11.47 mV (ss_cold) to 12.25 mV (ff_cold). The
+       trim bench prints the span whenever its three coarse searches hold, so that the
+       misses of its fine searches under the fault withhold only the step. signoff's
+       faults check.

@@ -124,7 +124,9 @@ and 177 CPU minutes.
 The planted faults in the DAC's weights (sndr bench) and in the SAR's bit order (logic
 bench) are caught. The planted fault that halves a trim group in the schematic is not
 caught, because every bench simulates the extracted comparator, which the patch does not
-reach. It stays in the run as a listed miss. Outside CI, the transistor sine run (`make
+reach. It stays in the run as a listed miss. A second trim fault, which halves the most
+significant group in the schematic and the drawing alike, is aimed at the trim bench and
+has not been through a CI run yet. Outside CI, the transistor sine run (`make
 sine`) fits to 63.1 dB at tt and 62.2 dB at ss_cold, the comparator's untrimmed offset over 300 samples has a sigma
 of 3.72 mV at ss_hot and 4.00 mV at ff_cold, every sign-off bench but power held its rows
 at the four crossings, and a full-scale sine's mean power is 71.76 uW against 76.9 uW for the

@@ -453,5 +453,8 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
      - trim bench at every corner with the fault applied by hand at commit b221aca: LVS
        matches, and trim_span misses at 11.47 mV (ss_cold) to 12.25 mV (ff_cold). The
        trim bench prints the span whenever its three coarse searches hold, so that the
-       misses of its fine searches under the fault withhold only the step. signoff's
-       faults check.
+       misses of its fine searches under the fault withhold only the step. In signoff's
+       faults check at the same commit, the fault's own run failed trim_span at the four
+       corners with the same figures, and the old fault's run held 21.04 mV at ss_cold.
+       That check was stopped before its end, since it first reruns the whole spec
+       without faults.

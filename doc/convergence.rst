@@ -359,6 +359,38 @@ The chosen settings and the tighter run agree in every printed offset and step t
 search's resolution, while the old settings read the largest step 0.005 mV low. The trim
 bench now runs at a 0.2 ns maximum step and reltol 1e-4, at half the cost.
 
+The same check was repeated at the two corners that hold the trim rows' smallest margins,
+on the circuit of commit b430f34, with the deck changed as above in a copy of the
+project and run through ``signoff sim`` on one thread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and settings
+     - span_mv
+     - step_mv
+     - offset_mv
+   * - ss_cold, 0.2 ns, reltol 1e-4
+     - 21.041
+     - 0.6836
+     - -0.393
+   * - ss_cold, 0.05 ns, reltol 1e-5
+     - 21.041
+     - 0.6836
+     - -0.393
+   * - ff_cold, 0.2 ns, reltol 1e-4
+     - 22.506
+     - 0.7450
+     - -0.437
+   * - ff_cold, 0.05 ns, reltol 1e-5
+     - 22.513
+     - 0.7355
+     - -0.437
+
+At ff_cold the tighter run reads the largest step 0.0095 mV lower, about one resolution
+of the fine search, and far under a tenth of an LSB. The chosen settings err toward a
+larger step.
+
 Converter at the other corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -600,10 +600,12 @@ def preamp_rows():
     # The end dummies sit wholly on vdd, because a dummy on a source put 70 fF on it.
     outer = fet_spec(13.7, 0.35, ["sourcep", "dp", "sourcep"], "inn", lvt=True)
     inner = fet_spec(13.7, 0.35, ["sourcen", "dn", "sourcen"], "inp", lvt=True)
-    # The dummies stand further off, since only sourcep's columns face them.
+    # A third dummy between the B pairs gives sourcen as many columns facing vdd as
+    # sourcep, whose outer columns face the end dummies. All three stand equally far off.
     dummy = fet_spec(13.7, 0.35, ["vdd", "vdd"], "vdd", lvt=True)
     apart = 2.5
-    pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, inner, inner, dict(outer, space=apart), dummy])
+    pair_row = symmetric("p", centre=[dict(dummy, space=apart), outer, dict(inner, space=apart),
+                                      dict(dummy, space=apart), inner, dict(outer, space=apart), dummy])
 
     cascode = fet_spec(6.0, 0.15, ["dn", "outn"], "vss")
     integration = fet_spec(2.0, 1.8, ["vdd"] * 6, "outn", lvt=True)
@@ -623,15 +625,16 @@ def preamp_rows():
 def latch_rows():
     # The preamp's output resets and the SR latch's input inverters share the StrongARM's
     # rows, which keeps the output and latch trunks short.
-    # The input pair is two fingers a side, drawn A B A B, which mirrors each side's nets
-    # onto the other's about the axis.
-    pair = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    # The input pair is two fingers a side, drawn A B B A, so that sp_s and sn_s each have
+    # two end columns. Drawn A B A B, it put 0.28 mV more offset at code 32 at ss_hot.
+    pair_left = fet_spec(6.0, 0.35, ["sp_s", "tail_s", "sn_s"], [(0, 0, "outp"), (1, 1, "outn")], lvt=True)
+    pair_right = fet_spec(6.0, 0.35, ["sn_s", "tail_s", "sp_s"], [(0, 0, "outn"), (1, 1, "outp")], lvt=True)
     cross_n = fet_spec(1.0, 0.3, ["latchp", "sn_s"], "latchn")
     output_reset = fet_spec(0.5, 0.15, ["outn", "vss"], "clkb")
     input_n = fet_spec(0.65, 0.15, ["reset", "vss"], "latchp")
-    tail = fet_spec(6.0, 0.15, ["vss", "tail_s"], "clk_s")
+    tail = fet_spec(4.0, 0.15, ["vss", "tail_s"], "clk_s")
     clock_n = [fet_spec(1.0, 0.15, ["clk_s", "vss"], "clkb_s"), fet_spec(0.65, 0.15, ["clkb_s", "vss"], "clkc")]
-    strongarm_n = symmetric("n", centre=[pair, pair], right=[cross_n, output_reset, input_n], right_extra=[tail])
+    strongarm_n = symmetric("n", centre=[pair_left, pair_right], right=[cross_n, output_reset, input_n], right_extra=[tail])
 
     cross_p = fet_spec(1.0, 0.3, ["latchp", "vdd"], "latchn")
     reset_out = fet_spec(0.5, 0.15, ["latchp", "vdd"], "clk_s")
@@ -655,10 +658,12 @@ def latch_rows():
 # Trunks of the two outputs and of the latch nodes stay near the axis. A clock that
 # passes the trim rows climbs on a trunk each side, since a trunk on one side crosses
 # only one output's tracks. Clock trunks stay apart from each other, since two clocks of
-# opposite phase side by side double their load.
+# opposite phase side by side double their load. The StrongARM's clock keeps one trunk,
+# because a second one evened its coupling to the latch nodes by 0.2 fF but added 15 fF
+# that the clock charges at every decision.
 TRUNKS = {
     "outp": -4, "latchn": -7, "outn": 4, "latchp": 7,
-    "clkb": (-9, 9), "clk_s": (-11, 11), "clkb_s": -19, "clkc": (-15, 15),
+    "clkb": (-9, 9), "clk_s": 11, "clkb_s": -11, "clkc": (-15, 15),
     "vbp": 39, "vdd": (-40, 40), "vss": (-41, 41),
     "tail": 0, "dp": -2, "dn": 2, "gate": (-17, 17), "sourcep": -6, "sourcen": 6,
     "nx": -10, "ny": -11, "nstart": -12,

@@ -26,13 +26,19 @@ module wescal_controller (
   // depend on state registers only, never on comp. Next-state logic inside a group
   // avoids a hold multiplexer, which synthesis would turn into a gate of its own.
 
+  // The synchroniser and the frame counter sit behind clock gates too, although they need
+  // no enable. Every register then has the same clock insertion, and the tree needs no
+  // hold buffers between a free-running branch and the gated ones.
+
   // RESET SYNCHRONISER
+  // It shares the control group's gate, which is open through reset and calibration.
+  // Once calibrated, the synchroniser holds 11 whether it is clocked or not.
   logic [1:0] reset_sync;
-  logic       reset_n;
+  logic       reset_n, control_clock_enable;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= '0;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    if (!rst_n)                    reset_sync <= '0;
+    else if (control_clock_enable) reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
 
@@ -51,17 +57,22 @@ module wescal_controller (
   assign majority      = 3'(ones + 3'(comp)) >= 3'((Votes + 1) / 2);
 
   // FRAME COUNTER
+  // Its enable is the reset itself, so the counter runs on every clock out of reset.
+  logic count_clock_enable;
+
+  assign count_clock_enable = reset_n;
+
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n)                                          count <= '0;
-    else if (settling && count == 4'(SettleClocks - 1))    count <= '0;
-    else if (deciding || finishing)                        count <= '0;
-    else                                                   count <= count + 4'd1;
+    else if (count_clock_enable) begin
+      if (settling && count == 4'(SettleClocks - 1))       count <= '0;
+      else if (deciding || finishing)                      count <= '0;
+      else                                                 count <= count + 4'd1;
+    end
 
   // CONTROL OUTPUTS
   // In conversion this group is clocked at frame clocks 3, 13, 14 and 15 only, and
   // each next value is written for those clocks.
-  logic control_clock_enable;
-
   assign control_clock_enable = !cal_done || count == 4'd3 || count >= 4'd13;
 
   always_ff @(negedge clk or negedge reset_n)

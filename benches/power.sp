@@ -1,4 +1,4 @@
-Wescal power at 1 MS/s with the controller as synthesised transistors
+Wescal power at 1 MS/s with the controller as routed transistors
 .include ../spice/wescal.spice
 .include ../build/rtl/wescal_controller.spice
 

@@ -18,13 +18,21 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export HOLD_SLACK_MARGIN = 0.1
+# Hold repair aims 0.05 ns past the 0.25 ns clock uncertainty. The buffers that remain
+# sit on direct register-to-register paths (dacp to data, the reset synchroniser), which
+# toggle a few times a frame at most.
+export HOLD_SLACK_MARGIN = 0.05
+
+# PORTS
+# The outputs drive gates inside the macro, so they need no buffers of their own. The
+# flow's port buffers were delay cells (clkdlybuf4s15_1), 34 of them.
+export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
-# A 16 MHz tree of about fifty sinks needs no large buffer, and its skew between the
-# gated branches and the free-running one costs less as hold buffers on data paths,
-# which toggle seldom, than as delay buffers in the tree, which toggle every clock.
-# With the buffers and delay buffers that CTS chooses by itself (clkbuf_16), the tree
-# drew 57 uW of the controller's 75 uW.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-                  -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay
+# Every register sits behind a dlclkp clock gate, so the tree is built on clk alone, up
+# to the gates, and each gate drives its own 4 to 16 registers directly. Trees on the
+# gated clocks (three clkbuf_2 each) and dummy loads toggle every clock and balance
+# nothing that the gates do not already balance. With the buffers and delay buffers
+# that CTS chooses by itself (clkbuf_16), the tree drew 57 uW of the controller's 75 uW.
+export CTS_ARGS = -clk_nets clk -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
+                  -no_insertion_delay -dont_use_dummy_load

@@ -5,27 +5,12 @@ root=$PWD
 
 base=${SIGNOFF_DIR:-build/flow}
 mkdir -p "$base"
+flow/route.sh "$base"
 work=$(cd "$base" && pwd)/orfs
-rm -rf "$work"
-mkdir -p "$work"
 
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 results=$work/results/sky130hd/wescal_controller/base
 reports=$work/reports/sky130hd/wescal_controller/base
-
-# NETLIST
-make --no-print-directory -s build/rtl/wescal_controller.json
-yosys -q -p "read_json build/rtl/wescal_controller.json; write_verilog -noattr $work/wescal_controller.v"
-
-# FLOW
-# One thread, because signoff runs other benches beside this one.
-if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-        WESCAL_ROOT="$root" WESCAL_NETLIST="$work/wescal_controller.v" NUM_CORES=1 \
-        finish > flow.log 2>&1); then
-  tail -n 40 "$work/flow.log"
-  echo "the flow failed, see $work/flow.log" >&2
-  exit 1
-fi
 
 # SWITCHING ACTIVITY
 # The routed netlist runs on the kit's functional models, with a unit delay on every

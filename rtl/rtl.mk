@@ -24,5 +24,13 @@ build/rtl/wescal_controller.json: $(RTL_SOURCES) rtl/synth.tcl
 	mkdir -p build/rtl
 	RTL_LIBERTY=$(RTL_LIBERTY) RTL_NETLIST=$@ yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-build/rtl/wescal_controller.spice: build/rtl/wescal_controller.json rtl/net_loads.py
-	python3 rtl/net_loads.py $< $(RTL_CELLS) $@
+# ROUTED NETLIST
+# The power bench runs the controller as the stock flow routes it, from a flow run of the
+# build's own, so that no bench reads another bench's run.
+RTL_ROUTED = build/rtl/routed/orfs/results/sky130hd/wescal_controller/base
+
+$(RTL_ROUTED)/6_final.v: build/rtl/wescal_controller.json flow/route.sh flow/config.mk flow/constraint.sdc
+	flow/route.sh build/rtl/routed
+
+build/rtl/wescal_controller.spice: $(RTL_ROUTED)/6_final.v rtl/routed_loads.py rtl/net_loads.py
+	python3 rtl/routed_loads.py $(RTL_ROUTED) $(RTL_CELLS) $@

@@ -18,9 +18,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold repair aims 0.05 ns past the 0.25 ns clock uncertainty. The buffers that remain
-# sit on direct register-to-register paths (dacp to data, the reset synchroniser), which
-# toggle a few times a frame at most.
+# Hold repair aims 0.05 ns past the 0.25 ns clock uncertainty. The 15 buffers it leaves
+# sit on direct register-to-register paths between clock gates (dacp to data, the reset
+# synchroniser, the counter's lowest bit), where the uncertainty alone exceeds the
+# flip-flop's clock-to-output delay at the fast corner. They switch only with their data.
 export HOLD_SLACK_MARGIN = 0.05
 
 # PORTS
@@ -29,10 +30,13 @@ export HOLD_SLACK_MARGIN = 0.05
 export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
-# Every register sits behind a dlclkp clock gate, so the tree is built on clk alone, up
-# to the gates, and each gate drives its own 4 to 16 registers directly. Trees on the
-# gated clocks (three clkbuf_2 each) and dummy loads toggle every clock and balance
-# nothing that the gates do not already balance. With the buffers and delay buffers
-# that CTS chooses by itself (clkbuf_16), the tree drew 57 uW of the controller's 75 uW.
+# Every register is a falling-edge flip-flop behind a dlclkp clock gate on clk itself, so
+# clk reaches six gates and nothing else, and each gate drives its own 4 to 15 registers
+# directly. CTS always builds at least one level, here three clkbuf_2 that switch on every
+# clock, so flow/post_cts.tcl takes them out again and repairs hold without them. Trees on
+# the gated clocks and dummy loads would also switch every clock and balance nothing.
+# With the buffers and delay buffers that CTS chooses by itself (clkbuf_16), the tree once
+# drew 57 uW of the controller's 75 uW.
 export CTS_ARGS = -clk_nets clk -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
                   -no_insertion_delay -dont_use_dummy_load
+export POST_CTS_TCL = $(WESCAL_ROOT)/flow/post_cts.tcl

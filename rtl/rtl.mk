@@ -29,7 +29,8 @@ build/rtl/wescal_controller.json: $(RTL_SOURCES) rtl/synth.tcl
 # build's own, so that no bench reads another bench's run.
 RTL_ROUTED = build/rtl/routed/orfs/results/sky130hd/wescal_controller/base
 
-$(RTL_ROUTED)/6_final.v: build/rtl/wescal_controller.json flow/route.sh flow/config.mk flow/constraint.sdc
+$(RTL_ROUTED)/6_final.v: build/rtl/wescal_controller.json flow/route.sh flow/config.mk flow/post_cts.tcl \
+		flow/constraint.sdc
 	flow/route.sh build/rtl/routed
 
 build/rtl/wescal_controller.spice: $(RTL_ROUTED)/6_final.v rtl/routed_loads.py rtl/net_loads.py

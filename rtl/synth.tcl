@@ -11,16 +11,21 @@ yosys synth -top wescal_controller -flatten -run :fine
 yosys techmap
 
 # CLOCK GATES
-# The registers act on falling edges and the kit's clock gate passes rising edges, so
-# every register moves onto one shared inverted clock before its enable becomes a gate.
+# Every register is a falling-edge flip-flop with a reset (dfrtn) on a dlclkp gate fed by
+# clk itself, so the tree has no inverter. The gate's latch is open while clk is low and
+# holds from the rising edge, so an enable that moves on falling edges passes the next
+# falling edge whole. The kit has no falling-edge flip-flop with a set, so the five that
+# power up high are reset flip-flops between inverters.
 # clockgate finds no register until opt_clean has tidied the nets dfflegalize leaves.
-yosys dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DFF_PN1_} 01 -cell {$_DFFE_PN0P_} 01 -cell {$_DFFE_PN1P_} 01
+yosys dfflegalize -cell {$_DFF_NN0_} 01 -cell {$_DFFE_NN0P_} 01
 yosys opt_merge
 yosys opt_clean
-yosys clockgate -pos sky130_fd_sc_hd__dlclkp_1 GATE:CLK:GCLK -min_net_size 3
+yosys clockgate -neg sky130_fd_sc_hd__dlclkp_1 GATE:CLK:GCLK -min_net_size 3
 
 # MAPPING
 yosys opt -fast -full
+# opt merges the inverters back into set flip-flops, so they are split once more.
+yosys dfflegalize -cell {$_DFF_NN0_} 01
 yosys dfflibmap -liberty $liberty -dont_use *lpflow*
 yosys abc -liberty $liberty -dont_use *lpflow*
 yosys opt_clean -purge

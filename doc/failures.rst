@@ -16,8 +16,9 @@ Controller
   first, then checks that the new file exists and prints the build log if it does not.
 - **No clock gates were inserted.** Yosys ``clockgate`` found nothing, because every
   register acts on the falling edge and ``dlclkp`` gates rising edges. The synthesis
-  script moves the registers onto one inverted clock first, and ``opt_clean`` must run
-  before ``clockgate`` sees them.
+  script first moved the registers onto one inverted clock, and ``opt_clean`` must run
+  before ``clockgate`` sees them. The inverter was later dropped (The routed controller
+  put the power row over its limit, below).
 - **ABC chose isolation cells.** Logic was mapped onto the kit's ``lpflow`` cells. They are
   now excluded in both ``dfflibmap`` and ``abc``.
 - **The load writer failed on a tie cell.** Yosys records pin directions only for
@@ -48,6 +49,23 @@ Controller
   56.7 uW of it in the clock network. A tree of clkbuf_2 brought it to 38.3 uW, and
   leaving out the delay buffers (-no_insertion_delay), whose skew hold repair then
   covers, to 33.7 uW. Slack moved by less than 0.06 ns.
+- **The routed controller put the power row over its limit.** The power bench first ran
+  the synthesised netlist with estimated loads, which leaves out every cell that the flow
+  adds. Run as routed at commit c08892f (three clkbuf_2 in the tree, a clkinv_1 before each
+  of the six gates, 12 hold buffers), the bench gave 80.65 uW at tt, the controller
+  17.98 uW of it. The registers are now falling-edge flip-flops on gates fed by clk
+  itself, so the inverters are gone, and the tree is removed after CTS (next note).
+- **CTS builds a tree for six sinks.** TritonCTS always makes at least one level of its
+  H-tree, here three clkbuf_2 on a net that reaches six clock gates. flow/post_cts.tcl
+  removes them, with the hold buffers placed against their skew, and repairs hold again.
+- **The set flip-flops came back with inverted clocks.** After the registers were moved
+  to falling edges, ``opt`` merged the inverters around each register that resets high
+  back into one set flip-flop, and ``dfflibmap``, with no falling-edge set flip-flop in
+  the kit, mapped each onto dfstp_1 behind a clock inverter. ``dfflegalize`` now runs
+  once more just before ``dfflibmap``.
+- **remove_buffers took a list as one name.** Given a Tcl list of instances, it found no
+  instance of that name and removed every buffer in the design (25). The list is now
+  expanded into separate arguments.
 
 Comparator
 ----------

@@ -5,8 +5,9 @@ The controller is one synchronous SystemVerilog module, rtl/wescal_controller.sv
 register acts on the falling edge of the 16 MHz bit clock, and the comparator decides
 while the clock is high, so each decision is captured half a period after the
 comparator's clock edge. rtl/synth.tcl maps it onto sky130_fd_sc_hd with its register
-groups behind dlclkp clock gates. The same netlist feeds the power bench (as
-transistors) and the OpenROAD flow.
+groups behind dlclkp clock gates, and the stock OpenROAD flow places and routes that
+netlist. The power bench runs the routed netlist as transistors, each net loaded with
+the capacitance of the flow's extraction.
 
 Ports
 -----
@@ -95,6 +96,54 @@ architecture without a gap.
 The comparator therefore evaluates on the rising edges of clocks 4 to 13, ten times a
 frame, and never between frames.
 
+Clock gates and clock tree
+--------------------------
+
+Every register is a falling-edge flip-flop with an asynchronous reset (dfrtn_1) behind
+one of six dlclkp gates, and every gate takes clk itself on its CLK pin. The gate's
+latch is open while clk is low and holds from the rising edge, so an enable that moves
+on falling edges passes or blocks the next falling edge whole, and a closed gate holds
+its output low. The kit has no falling-edge flip-flop with a set, so the five registers
+that reset high (sample, strong, trim[5], trial[5] and dacp[9]) are reset flip-flops
+between inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate enable
+     - Registers
+     - Clocks a frame in conversion
+   * - control_clock_enable
+     - sample, track, enable, strong, data_valid, cal_done, searching, reset_sync[1:0]
+     - 4
+   * - count_clock_enable (reset_n)
+     - count[3:0]
+     - 16
+   * - trim_clock_enable (searching)
+     - trim, trial, ones
+     - 0
+   * - sar_upper_clock_enable
+     - dacp[9:5]
+     - 6
+   * - sar_lower_clock_enable
+     - dacp[4:0]
+     - 7
+   * - data_clock_enable
+     - data[9:0]
+     - 1
+
+So 175 register clock edges pass in a frame, and the six gates see all 16 clocks. clk
+reaches the six gate pins and nothing else. CTS builds a tree of at least one level,
+which for these six sinks was three clkbuf_2 that switch on every clock, so
+flow/post_cts.tcl removes them after CTS and repairs hold again without them. The clock
+buffer of the analog top drives the gates directly.
+
+Hold repair (HOLD_SLACK_MARGIN of 0.05 ns) leaves 15 dlygate4sd3_1, all on direct
+register-to-register paths between two gates: dacp to data (10), the reset synchroniser
+(2), trial[5] (2) and count[0] (1). On these paths the 0.25 ns clock
+uncertainty alone exceeds the flip-flop's clock-to-output delay at the fast corner, so
+they do not come from the tree, and they switch only with their data.
+
 Benches
 -------
 
@@ -131,13 +180,18 @@ its $finish counts as a failure.
 flow (``make flow``, flow/run.sh) takes the synthesised netlist through the stock
 OpenROAD flow for sky130hd, with CORNERS = slow fast on the kit's ss_100C_1v60 and
 ff_n40C_1v95 Liberty (the nearest to 1.62 V at 85 C and 1.98 V at -20 C), a 62.5 ns
-clock, a 5 % derate on every delay, HOLD_SLACK_MARGIN of 0.1 ns and a clock tree of
-clkbuf_2. The constraints in
+clock, a 5 % derate on every delay and the clock tree of the section above. Its outputs
+get no port buffers (DONT_BUFFER_PORTS), because they drive gates inside the macro. The
+constraints in
 flow/constraint.sdc take comp as valid 20 ns after the rising edge (the recovery limit),
 require the analog controls within 5 ns of the falling edge so that the DAC keeps its
 settling time, and leave rst_n untimed, since it enters through the synchroniser. The
 flow's own Yosys script would drop the clock gates, so the netlist enters the flow
-through SYNTH_NETLIST_FILES. flow/report.tcl then reads the routed design with the
+through SYNTH_NETLIST_FILES. ``make`` runs the same flow once more for the power bench
+(flow/route.sh into build/rtl/routed), because benches share no results, and
+rtl/routed_loads.py writes its 6_final.v as a SPICE subcircuit of the kit's cells, with
+each net's total extracted capacitance from 6_final.spef plus 1 fF of drain junction per
+unit of driver strength. flow/report.tcl then reads the routed design with the
 flow's extracted parasitics and prints the figures. The power comes from report_power at
 the typical corner with the switching activity of a gate-level Icarus run of the routed
 netlist (the kit's functional models, a unit delay on registers and latches only) over
@@ -154,7 +208,8 @@ Results
 Each figure below comes from ``signoff sim signoff/wescal.toml BENCH --corner tt -j 1``.
 The benches have no corner of their own, so tt only names the run. The reset test and
 the logic bench ran at commit 88e4ff4, the latter with the real-number model at commit
-0f9a754. The flow ran at commit 4ca5554.
+0f9a754. The flow ran at commit 3b0f1a8, whose controller netlist is that of commit
+fcc7315.
 
 .. list-table::
    :header-rows: 1
@@ -170,35 +225,57 @@ the logic bench ran at commit 88e4ff4, the latter with the real-number model at 
      - 13.7 s, of which about 12 s is the Verilator build
    * - flow: routing and antenna violations
      - 0 and 0
-     - 1.7 min
+     - 1.5 min
    * - flow: worst setup slack, slow and fast
-     - 1.33 ns and 3.52 ns
+     - 1.88 ns and 3.69 ns
      -
    * - flow: worst hold slack, slow and fast
-     - 0.82 ns and 0.094 ns
+     - 0.72 ns and 0.050 ns
      -
-   * - flow: cells (fill, tap and decap excluded)
-     - 257, with 48 flip-flops and 5 clock gates
+   * - flow: cells (fill and tap excluded)
+     - 190, with 48 flip-flops and 6 clock gates
      -
    * - flow: power at 16 MHz, typical Liberty
-     - 33.7 uW, leakage 0.005 uW
+     - 21.24 uW, leakage 0.008 uW
      -
 
-The worst setup path is the trim[5] output at the slow corner, against the 5 ns that
-the analog controls are given after the falling edge. The worst hold path is a register
-loop at the fast corner, where the flow repaired to its 0.1 ns margin.
+The worst setup path is at the slow corner, against the 5 ns that the analog controls
+are given after the falling edge. The worst hold path is at the fast corner, where the
+flow repaired to its 0.05 ns margin.
 
-The flow's netlist has 152 cells before placement. The flow adds 105: 35 hold buffers,
-34 port buffers, 18 clkbuf_2 in the clock tree, 5 dummy clock loads and 3 others. The
-tree is built without delay buffers (CTS_ARGS in flow/config.mk), so the skew between
-the gated branches and the free-running one is left to hold repair. The tree draws
-7.3 uW, the hold buffers 3.5 uW and the rest of the logic 23.1 uW, under a full-scale
-near-Nyquist sine.
+Synthesis gives 169 cells. The flow's report counts the routed design's cells by kind
+as follows.
 
-The power bench runs the synthesised netlist as transistors with estimated net loads
-but without a clock tree, and gave the controller 14.84 uW for one frame of code 341
-(Power, section Power by block), against 15 uW in the plan's budget. The two figures
-are not the same measurement. Taken at face value, the flow's 33.7 uW in place of the
-power bench's controller share would put the converter near 93 uW, against the
-specification's 80 uW, so the placed controller's power needs a transistor-level run
-before the layout of the whole macro.
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Cells
+   * - sequential (dfrtn_1)
+     - 48
+   * - clock gates (dlclkp_1)
+     - 6
+   * - clock buffers
+     - 0
+   * - timing repair buffers: hold (dlygate4sd3_1)
+     - 15
+   * - timing repair buffers: placement (buf_2, buf_4)
+     - 6
+   * - inverters
+     - 6
+   * - other combinational cells, tie cell included
+     - 109
+   * - fill and tap (no devices)
+     - 601 and 75
+
+report_power splits its 21.24 uW into 10.9 uW of sequential cells, 5.3 uW of
+combinational cells and 5.1 uW of clock network (the six gates). Before the registers
+moved to falling edges, the routed netlist of commit c08892f held three clkbuf_2 and a
+clkinv_1 before each gate, and report_power gave 26.0 uW, 10.3 uW of it in the clock
+network. The first routed netlist (commit 4ca5554) held 257 cells with 35 hold buffers,
+34 port buffers and 18 clkbuf_2, and gave 33.7 uW.
+
+The power bench gives the routed controller of commit fcc7315 13.60 uW for one frame of
+code 341, and 17.98 uW for that of commit c08892f (Power, section Power by block with the
+routed controller). The flow running inside ``make`` takes about 80 s of wall time on
+one thread.

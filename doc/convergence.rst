@@ -471,6 +471,61 @@ calibration. They give 76.57 uW (from 2.95 us, the first frame), 77.20 uW (3.1 u
 3.85 us. So the frames just after calibration are not yet alike to within about
 0.3 uW, and the figure is one frame's, not an average.
 
+Power bench with device bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed controller holds 2,278 transistors, 1,344 of them in its 48 flip-flops, and
+most of them sit still for most of the frame. One run of the bench with it at the
+settings above took 27.7 minutes on one thread (commit c08892f). ngspice's device bypass
+(``.options bypass=1``) skips the model evaluation of a device whose terminal voltages
+have moved by less than the tolerances, which scale with reltol. On the same deck, the
+first 0.8 us of the run took 203 s instead of 315 s of CPU with bypass, and the
+controller's charge moved by 0.5 %.
+
+We studied the settings with bypass on the deck of the run at commit fcc7315 (routed
+controller without clock tree, extracted comparator, code 341, tt). The 1 ns run is
+signoff's own, and the other two were rerun by hand with only the ``.options`` and
+``.tran`` lines changed, one thread a run, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Maximum step
+     - vdd (uW)
+     - Controller (uW)
+     - vref (uW)
+     - Total (uW)
+     - CPU minutes
+   * - 1e-4
+     - 1 ns
+     - 44.519
+     - 13.571
+     - 19.064
+     - 77.154
+     - 16.9
+   * - 1e-4
+     - 0.5 ns
+     - 44.088
+     - 13.600
+     - 19.074
+     - 76.762
+     - 18.4
+   * - 1e-5
+     - 0.125 ns
+     - 44.186
+     - 13.597
+     - 19.085
+     - 76.869
+     - 48.4
+
+The bench now runs at reltol 1e-4 and a 0.5 ns step with bypass. Against its check,
+reltol 1e-5 with a 0.125 ns step, the total moves by 0.107 uW, below a tenth of the
+3.24 uW margin (0.324 uW), so these settings are converged. The check keeps bypass,
+whose tolerances tighten with reltol. A 1 ns step saves only 1.5 minutes, because most
+steps are set by the local truncation error around the clock edges (16,907 steps for
+4.62 us, against 20,740 at 0.5 ns), and it moved the total by 0.39 uW.
+
 Converter bench's trtol
 ~~~~~~~~~~~~~~~~~~~~~~~
 

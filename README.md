@@ -11,7 +11,7 @@ The converter is hand-written transistor-level SPICE for ngspice 45. The compara
 its trim array and bias, is drawn by a klayout.db script, and every bench that holds it
 simulates its extracted netlist. The controller is synthesisable SystemVerilog,
 co-simulated in ngspice through d_cosim and Verilator, and synthesised to sky130_fd_sc_hd
-for the power run.
+and routed by the stock OpenROAD flow for the power run.
 
 ## Block diagram
 
@@ -171,7 +171,7 @@ its tests are in tests/.
 | recovery | recovery | 1.2 mV decisions right after 100 mV of the other sign, inputs loaded by the DAC |
 | noise, noise_schematic | noise, noise_schematic | .noise at two held points of the comparator itself (preamp mid-integration, latch integrating), each weighted by its own window from a transient, plus reset kT/C (an estimate) |
 | offset | none | untrimmed offset and the flips at codes 0 and 63 by single evaluations, the comparator alone, for `make comparator_300` |
-| power | power | from the operating point with reset held, one frame at 1 MS/s after calibration with the controller as synthesised transistors on its own supply |
+| power | power | from the operating point with reset held, one frame at 1 MS/s after calibration with the controller as routed transistors, each net loaded with its extracted capacitance, on its own supply |
 | kickback | kickback (stretch) | differential top-plate disturbance per decision |
 | dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
 | bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |

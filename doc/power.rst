@@ -3,9 +3,96 @@ Power
 
 Wescal draws from two pins: vdd, which feeds every analog block and the controller, and
 vref, which charges the DAC arrays. The power bench converts one frame of code 341 at
-1 MS/s after calibration, with the controller as its synthesised sky130_fd_sc_hd
-netlist on its own supply source, and integrates each source's charge over one
-microsecond.
+1 MS/s after calibration, with the controller on its own supply source, and integrates
+each source's charge over one microsecond. The controller is the netlist that the stock
+flow routes, run as sky130_fd_sc_hd transistors with each net's extracted capacitance
+(Controller, section Clock gates and clock tree). The earlier sections below ran the
+synthesised netlist with estimated loads.
+
+Power by block with the routed controller
+-----------------------------------------
+
+The power row at commit 3b0f1a8 (``signoff sim signoff/wescal.toml power --corner tt
+-j 1``, reltol 1e-4, 0.5 ns maximum step, device bypass) is 76.76 uW: vdd 44.09 uW,
+controller 13.60 uW and vref 19.07 uW. The run took 19.4 minutes of wall time and
+19.3 CPU minutes on one thread, with other runs sharing the machine.
+benches/power_blocks.py ran on the same deck with the sense sources of the earlier runs,
+in 18.9 minutes, and splits it as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Routed controller, commit 3b0f1a8 (uW)
+     - Synthesised controller, commit 7bc5aa0 (uW)
+   * - comparator, with its bias
+     - 23.24
+     - 23.28
+   * - DAC switch logic and bootstraps
+     - 12.91
+     - 12.79
+   * - clock buffer
+     - 7.84
+     - 6.67
+   * - top_bias (from vdd)
+     - 0.00
+     - 0.00
+   * - top switches
+     - 0.10
+     - 0.12
+   * - controller
+     - 13.62
+     - 14.93
+   * - reference (vref pin)
+     - 19.07
+     - 19.41
+   * - total
+     - 76.78
+     - 77.20
+
+The controller's share is set by its clocking. Six dlclkp gates see every clock and pass
+175 register clock edges a frame, 64 of them to the frame counter. The clock buffer draws
+1.2 uW more than before, because clki now drives the six gates' clock pins directly. The
+controller itself has no clock tree left, and its share fell below the synthesised
+netlist's, which had a clkinv_1 in front of every gate.
+
+The transistor run and the flow's report_power measure different things. The bench
+integrates one frame of code 341, while report_power takes the kit's typical Liberty
+with the switching activity of 32 frames of a near-Nyquist sine (Controller, section
+Benches). Both are given below for each netlist that was routed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Controller netlist
+     - Commit
+     - Cells
+     - Power bench (uW)
+     - report_power (uW)
+   * - routed, tree of 18 clkbuf_2, 35 hold and 34 port buffers
+     - 4ca5554
+     - 257
+     - not run
+     - 33.7
+   * - routed, clkinv_1 before each gate, 3 clkbuf_2, 12 hold buffers
+     - c08892f
+     - 182
+     - 17.98
+     - 25.99
+   * - routed, falling-edge flip-flops, no tree, 15 hold buffers
+     - fcc7315
+     - 190
+     - 13.60
+     - 21.24
+
+The bench figure of commit c08892f was taken at a 0.5 ns step without device bypass,
+and put the row at 80.65 uW, over the specification's 80 uW. That of commit fcc7315 is
+the converged run of Convergence studies (section Power bench with device bypass).
+
+The row is now under the specification's 80 uW but misses the 76 uW aimed at by about
+0.8 uW. The next savings are in the switch row, where every dac_switch holds four
+long-channel delay stages that switch in every frame, and in the frame counter's
+clocking.
 
 Power by block
 --------------

@@ -54,8 +54,8 @@ The controller's share is set by its clocking. Six dlclkp gates see every clock 
 175 register clock edges a frame, 64 of them to the frame counter. The controller has no
 clock tree and no clock inverter left, so its share fell below that of the synthesised
 netlist, whose gates sat behind one shared inverter. The clock buffer draws 1.2 uW more
-than before, about what charge arithmetic gives for the six gates' clock pins (25 fF)
-and the 12 fF of clk's routing, which clki now drives directly.
+than before, since clki now drives the six gates' clock pins (25 fF) and the 12 fF of
+clk's routing directly.
 
 The transistor run and the flow's report_power measure different things. The bench
 integrates one frame of code 341, while report_power takes the kit's typical Liberty

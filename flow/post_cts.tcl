@@ -3,9 +3,12 @@
 # and costs three buffers that switch on every clock. The clock buffer of the analog top
 # drives the gates directly. Hold was repaired against the tree's skew, so it is
 # repaired again without it.
-set tree [get_cells clkbuf_*]
-set holds [get_cells hold*]
-remove_buffers {*}$tree {*}$holds
+# remove_buffers with no instance removes every buffer in the design, so it is called
+# only with some.
+set buffers [concat [get_cells clkbuf_*] [get_cells hold*]]
+if { [llength $buffers] > 0 } {
+  remove_buffers {*}$buffers
+}
 estimate_parasitics -placement
 repair_timing_helper -hold
 detailed_placement

@@ -140,9 +140,11 @@ buffer of the analog top drives the gates directly.
 
 Hold repair (HOLD_SLACK_MARGIN of 0.05 ns) leaves 15 dlygate4sd3_1, all on direct
 register-to-register paths between two gates: dacp to data (10), the reset synchroniser
-(2), trial[5] (2) and count[0] (1). On these paths the 0.25 ns clock
-uncertainty alone exceeds the flip-flop's clock-to-output delay at the fast corner, so
-they do not come from the tree, and they switch only with their data.
+(2), trial[5] (2) and count[0] (1). On these paths the flip-flop's clock-to-output
+delay at the fast corner (about 0.26 ns) is shorter than the 0.25 ns clock uncertainty,
+the margin and the skew between two gates of different load (up to about 0.07 ns) taken
+together, so they come from the constraints and not from a tree. They switch only with
+their data.
 
 Benches
 -------

@@ -20,9 +20,9 @@ export FAST_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Hold repair aims 0.05 ns past the 0.25 ns clock uncertainty. The 15 buffers it leaves
 # sit on direct register-to-register paths between clock gates (dacp to data, the reset
-# synchroniser, trial[5], the counter's lowest bit), where the uncertainty alone exceeds
-# the flip-flop's clock-to-output delay at the fast corner. They switch only with their
-# data.
+# synchroniser, trial[5], the counter's lowest bit), where the uncertainty, the margin
+# and the skew between gates of different load exceed the flip-flop's clock-to-output
+# delay at the fast corner. They switch only with their data.
 export HOLD_SLACK_MARGIN = 0.05
 
 # PORTS

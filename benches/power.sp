@@ -53,8 +53,9 @@ cdone cal_done 0 10f
 * MEASUREMENT
 * Conversions run back to back after calibration, so any whole microsecond holds
 * exactly one frame. A run that never finished calibration gives no figure. Device
-* bypass skips the idle logic's transistors and cuts the run by a third, and a 1 ns
-* maximum step moved the figure by 0.4 uW (Convergence studies, section Power bench).
+* bypass skips the idle logic's transistors and takes the run from 26 to 18 CPU
+* minutes. A 1 ns step moved the figure by 0.4 uW (Convergence studies, section Power
+* bench with device bypass).
 .options klu reltol=1e-4 bypass=1
 .tran 0.2n {window_start+window+0.02u} 0 0.5n
 .save i(vsupply) i(vlogic) i(vreference) v(cal_done)

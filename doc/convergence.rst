@@ -484,7 +484,7 @@ controller's charge moved by 0.5 %.
 
 We studied the settings with bypass on the deck of the run at commit fcc7315 (routed
 controller without clock tree, extracted comparator, code 341, tt). The 1 ns run is
-signoff's own, and the other two were rerun by hand with only the ``.options`` and
+signoff's own, and the others were rerun by hand with only the ``.options`` and
 ``.tran`` lines changed, one thread a run, with other runs sharing the machine.
 
 .. list-table::
@@ -518,11 +518,19 @@ signoff's own, and the other two were rerun by hand with only the ``.options`` a
      - 19.085
      - 76.869
      - 48.4
+   * - 1e-4, no bypass
+     - 0.5 ns
+     - 44.245
+     - 13.651
+     - 19.072
+     - 76.968
+     - 26.0
 
 The bench now runs at reltol 1e-4 and a 0.5 ns step with bypass. Against its check,
 reltol 1e-5 with a 0.125 ns step, the total moves by 0.107 uW, below a tenth of the
 3.24 uW margin (0.324 uW), so these settings are converged. The check keeps bypass,
-whose tolerances tighten with reltol. A 1 ns step saves only 1.5 minutes, because most
+whose tolerances tighten with reltol. The same settings without bypass give 0.21 uW
+more, 0.10 uW above the check, and take 26.0 CPU minutes instead of 18.4. A 1 ns step saves only 1.5 minutes, because most
 steps are set by the local truncation error around the clock edges (16,907 steps for
 4.62 us, against 20,740 at 0.5 ns), and it moved the total by 0.39 uW.
 

@@ -92,8 +92,12 @@ the converged run of Convergence studies (section Power bench with device bypass
 
 The row is now under the specification's 80 uW but misses the 76 uW aimed at by about
 0.8 uW. The next savings are in the switch row, where every dac_switch holds four
-long-channel delay stages that switch in every frame, and in the frame counter's
-clocking.
+long-channel delay stages (1 um channels) that switch in every frame, and in the frame
+counter's clocking. A copy of the bench's run at commit 3b0f1a8 with two stages of
+1.41 um channels in place of the four gave 75.92 uW (vdd 43.13 uW, controller 13.64 uW,
+vref 19.16 uW), since the delay of such a chain grows with the square of the channel
+length and its gate charge only linearly. The vss switch's delay and the DAC benches were
+not run on that copy, so the switch row is unchanged.
 
 Power by block
 --------------

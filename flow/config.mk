@@ -18,13 +18,26 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export HOLD_SLACK_MARGIN = 0.1
+# Hold repair aims 0.05 ns past the 0.25 ns clock uncertainty. The 15 buffers it leaves
+# sit on direct register-to-register paths between clock gates (dacp to data, the reset
+# synchroniser, trial[5], the counter's lowest bit), where the uncertainty, the margin
+# and the skew between gates of different load exceed the flip-flop's clock-to-output
+# delay at the fast corner. They switch only with their data.
+export HOLD_SLACK_MARGIN = 0.05
+
+# PORTS
+# The outputs drive gates inside the macro, so they need no buffers of their own. The
+# flow's port buffers were delay cells (clkdlybuf4s15_1), 34 of them.
+export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
-# A 16 MHz tree of about fifty sinks needs no large buffer, and its skew between the
-# gated branches and the free-running one costs less as hold buffers on data paths,
-# which toggle seldom, than as delay buffers in the tree, which toggle every clock.
-# With the buffers and delay buffers that CTS chooses by itself (clkbuf_16), the tree
+# Every register is a falling-edge flip-flop behind a dlclkp clock gate on clk itself, so
+# clk reaches six gates and nothing else, and each gate drives its own 4 to 15 registers
+# directly. CTS always builds at least one level, here three clkbuf_2 that switch on every
+# clock, so flow/post_cts.tcl takes them out again and repairs hold without them. Trees on
+# the gated clocks and dummy loads would also switch every clock and balance nothing.
+# With the buffers and delay buffers that CTS chooses by itself (clkbuf_16), the tree once
 # drew 57 uW of the controller's 75 uW.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-                  -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay
+export CTS_ARGS = -clk_nets clk -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
+                  -no_insertion_delay -dont_use_dummy_load
+export POST_CTS_TCL = $(WESCAL_ROOT)/flow/post_cts.tcl

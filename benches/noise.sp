@@ -160,16 +160,17 @@ end
 alter vsearch dc = 0
 
 * TRIP POINT
-* The input at which the second evaluation flips, at the searched code with the search pin
-* low, as the runs below decide it: -3 to 3 mV in six halvings. A flip outside stops the run,
-* because the decisions about it would both go one way.
+* The input at which the first evaluation flips, at the searched code with the search pin
+* low: -3 to 3 mV in six halvings. The second evaluation flipped at the same input at tt,
+* so each run stops after the first. A flip outside stops the run, because the decisions
+* about it would both go one way.
 repeat 6
   let middle = (low + high)/2
   let positive_level = centre + middle/2
   let negative_level = centre - middle/2
   alter vpositive dc = $&positive_level
   alter vnegative dc = $&negative_level
-  tran 0.05n 100n
+  tran 0.05n 40n
   let decision = v(comp)[length(v(comp)) - 1]
   if decision > supply/2
     let high = middle

@@ -458,3 +458,128 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
        corners with the same figures, and the old fault's run held 21.04 mV at ss_cold.
        That check was stopped before its end, since it first reruns the whole spec
        without faults.
+   * - H1
+     - The recovery bench held trim code 32, where the extracted comparator's offset at
+       ss_hot was -0.54 mV, so its -1.2 mV decision saw 0.66 mV and took 19.79 ns. The
+       search truncates, so the calibration left -0.73 to +0.02 mV over its 40 samples,
+       and a calibrated comparator whose residual passed about -0.85 mV would have missed
+       the 20 ns limit.
+     - serious
+     - The comparator's search pin switches one trim unit onto outp while the controller
+       searches (its strong output drives the pin), which is half a step, so the residual
+       is centred. The recovery bench runs the controller's own calibration through
+       d_cosim and applies the code it finds, and prints the residual beside the delay.
+       The wider StrongARM pair fires at a lower output level. Over the 40 calibration
+       samples the residual lies from -0.40 to +0.35 mV (commit d3c654a). The comparator
+       draws 0.47 uW more than before, which is listed in signoff/pending
+       (comparator_power).
+     - recovery at every corner with the searched code, and calibration over its 40
+       samples, in CI ({CI}). Outside CI, ``make recovery-samples`` ran recovery on each
+       of the 20 ss_hot calibration samples with that sample's own code: 16.38 to
+       19.03 ns, every code equal to the calibration's (Comparator calibration and
+       recovery, commit d3c654a).
+   * - H2
+     - The power row counted the synthesised controller with estimated net loads and no
+       clock tree (14.9 uW). The routed controller had 105 more cells (18 clock buffers,
+       35 hold buffers, 34 port buffers), and report_power gave it 33.7 uW, which would
+       have put the row near 88 uW against 80 uW.
+     - serious
+     - ``make`` runs the flow and writes the routed netlist as transistors with each net's
+       extracted capacitance, and the power bench runs it. Every register is a
+       falling-edge flip-flop behind a clock gate fed by clk itself, so no clock tree is
+       built and 15 hold buffers remain (Controller, section Clock gates). The port
+       buffers are gone. The row was 76.76 uW at commit 3b0f1a8 with 13.60 uW in the
+       controller, against 21.24 uW by the flow's report_power.
+     - power at tt in CI ({CI}); power by block in Power.
+   * - H6
+     - The kickback bench held both top plates at one voltage and forced its decisions
+       with the trim code, so the pair's drains hardly differed and its 1.7e-6 LSB could
+       not show a kick.
+     - minor
+     - The bench now decides with the plates 600 mV and 3 mV apart at the searched code
+       and prints the largest change of the held difference while each decision is made.
+       With the plates far apart the side of the pair that conducts puts its gate charge
+       onto its own plate, 1.50 LSB at tt and up to 2.15 LSB at ff_cold (commit 12ff5d0),
+       against the 0.25 LSB stretch row. Less than 1e-4 LSB of it is left 0.5 ns before
+       the next edge, so conversions are not affected. The stretch row is listed in
+       signoff/pending (kickback).
+     - kickback at every corner in CI ({CI}).
+   * - H7
+     - CI took 37.0 minutes and 185 CPU minutes, because the single 25-minute power run
+       set the spec stage.
+     - minor
+     - The power run uses device bypass at the same 0.5 ns step and reltol 1e-4, and
+       measures the same frame in 19.3 CPU minutes (Convergence studies, section Power
+       bench with device bypass).
+     - the whole CI timed on 8 cores ({CI}).
+   * - H10
+     - The noise block run held code 32 and decided 0.5 mV each way, so a mismatch draw
+       whose offset at code 32 exceeded 0.5 mV decided both ways alike, its trip measure
+       failed and the command that holds the block run stopped.
+     - minor
+     - The noise bench's clocked comparator searches its own code with the search pin
+       high, as the controller does, then the input at which it flips, and every
+       comparator in the deck takes that code with its inputs about that point.
+     - noise and noise_schematic at every corner, and the converter and sndr block runs,
+       in CI ({CI}). Outside CI, ``make noise-samples`` on 5 ss_hot mismatch samples gave
+       94.07 to 102.1 uV with every trip search inside its window (Comparator calibration
+       and recovery, commit 94db781).
+
+Review of the search port and the redrawn comparator
+----------------------------------------------------
+
+The search port, the reordered tail gate, the wider StrongARM pair, the shorter
+integration capacitors and the controller's clock gates without a tree were reviewed
+before they landed, by a reviewer who had no part in them and was given only the
+specification, the plan and the changed netlists. Cases were worked by scratch ngspice
+runs of the comparator's schematic at nominal models without mismatch, by Icarus runs of
+the controller's RTL and synthesised netlist with a behavioural comparator, and by
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Case
+     - Failing case in the changed circuit
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - On the comparator's schematic the shorter integration capacitors raise the mean
+       trim step by 4.6 to 7.2 %, to 0.809 mV at tt and 0.839 mV at ss_hot (end steps up
+       to 0.855 mV), against 0.8 mV. The reviewer's schematic bench already read 0.80 mV
+       at ss_hot before the change.
+     - minor
+     - Not changed. The row holds the extracted comparator, whose wiring adds to the
+       output capacitance: its largest step is 0.745 mV at ff_cold and 0.734 mV at tt
+       (trim bench, commit b430f34), within the 0.76 mV aimed for. The schematic is not a
+       state the macro will be in. The step's spread over corners, not C_out, sets the
+       margin, which is 2 % of the window on the extraction and is named as a risk in
+       Comparator layout.
+     - trim bench at every corner on the extracted comparator in CI ({CI}).
+   * - R2
+     - The flow's port settings said that every output drives gates inside the macro,
+       but data, data_valid and cal_done go to the sensor's logic, and with no port
+       buffers a flip-flop drives that route directly.
+     - minor
+     - The comment was wrong and is corrected. Each output is already timed with its
+       output delay and 20 fF of load (flow/constraint.sdc), with positive slack at the
+       slow and fast corners. The drive of these outputs goes into the datasheet.
+     - flow bench in CI ({CI}).
+   * - R3
+     - The synthesis script said that the kit has no falling-edge flip-flop with a set,
+       but dfbbn_1 is one.
+     - minor
+     - The comment is corrected. A reset flip-flop between two inverters takes the same
+       area as dfbbn_1 and keeps every register of one kind, so the mapping is kept. The
+       reviewer's gate-level run matched the RTL.
+     - logic bench and reset test in CI ({CI}).
+
+Found sound in that review: the search unit moves the trip by half a step in the
+intended direction at every corner (-0.419 to +0.009 mV at ss_hot at code 32), codes 31
+and 32 trip symmetrically with the pin low, a behavioural search over offsets of -23.5
+to +23 mV always left a residual within 0.35 mV, strong is never low during a search
+comparison nor high during a conversion, including under repeated resets, and the clock
+gates cannot glitch. The reviewer did not run the project's benches, mismatch samples,
+the extraction, the flow or a power run.

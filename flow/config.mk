@@ -26,8 +26,10 @@ export FAST_LIB_FILES = $(WESCAL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # PORTS
-# The outputs drive gates inside the macro, so they need no buffers of their own. The
-# flow's port buffers were delay cells (clkdlybuf4s15_1), 34 of them.
+# The analog controls drive gates inside the macro, and data, data_valid and cal_done a
+# route to the sensor's logic. Each output is timed with its output delay and 20 fF of load
+# (flow/constraint.sdc), and no port buffer is added. The flow's port buffers
+# were delay cells (clkdlybuf4s15_1), 34 of them.
 export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE

@@ -14,8 +14,9 @@ yosys techmap
 # Every register is a falling-edge flip-flop with a reset (dfrtn) on a dlclkp gate fed by
 # clk itself, so the tree has no inverter. The gate's latch is open while clk is low and
 # holds from the rising edge, so an enable that moves on falling edges passes the next
-# falling edge whole. The kit has no falling-edge flip-flop with a set, so the five that
-# power up high are reset flip-flops between inverters.
+# falling edge whole. The five registers that power up high are reset flip-flops between
+# inverters, which take the same area as the kit's falling-edge flip-flop with set and
+# reset (dfbbn_1) and leave every register of one kind.
 # clockgate finds no register until opt_clean has tidied the nets dfflegalize leaves.
 yosys dfflegalize -cell {$_DFF_NN0_} 01 -cell {$_DFFE_NN0P_} 01
 yosys opt_merge

@@ -427,7 +427,8 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
        window still starts from the level 1 ns after the clock edge.
      - trim bench's offset at code 32 at every corner, at commit b430f34: -0.442 mV at
        tt, -0.427 mV at ss_hot, -0.393 mV at ss_cold and -0.437 mV at ff_cold, each
-       within the step at its corner. Noise and noise_schematic benches at every corner.
+       within the step at its corner, and the same in the CI run at commit e44a090.
+       Noise and noise_schematic benches.
    * - H4
      - The input pair's row gave sourcep five diffusion terminals and sourcen four:
        junction 15.89 against 11.78 um², wiring 20.42 against 17.71 fF, of which 5.03
@@ -457,7 +458,9 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
        faults check at the same commit, the fault's own run failed trim_span at the four
        corners with the same figures, and the old fault's run held 21.04 mV at ss_cold.
        That check was stopped before its end, since it first reruns the whole spec
-       without faults.
+       without faults. In the CI run at commit e44a090 the fault's run failed trim_span
+       at 11.47 to 12.25 mV, the old fault's run held 21.04 mV at ss_cold (a listed
+       miss in signoff/pending), and the DAC weight and bit order faults were caught.
    * - H1
      - The recovery bench held trim code 32, where the extracted comparator's offset at
        ss_hot was -0.54 mV, so its -1.2 mV decision saw 0.66 mV and took 19.79 ns. The
@@ -473,9 +476,10 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
        samples the residual lies from -0.40 to +0.35 mV (commit d3c654a). The comparator
        draws 0.47 uW more than before, which is listed in signoff/pending
        (comparator_power).
-     - recovery at every corner with the searched code, and calibration over its 40
-       samples, in CI ({CI}). Outside CI, ``make recovery-samples`` ran recovery on each
-       of the 20 ss_hot calibration samples with that sample's own code: 16.38 to
+     - recovery at every corner with the searched code (9.65 to 17.75 ns, slowest at
+       ss_hot), and calibration over its 40 samples (residual -0.40 to +0.30 mV), in the
+       CI run at commit e44a090. Outside CI, ``make recovery-samples`` ran recovery on
+       each of the 20 ss_hot calibration samples with that sample's own code: 16.38 to
        19.03 ns, every code equal to the calibration's (Comparator calibration and
        recovery, commit d3c654a).
    * - H2
@@ -490,7 +494,7 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
        built and 15 hold buffers remain (Controller, section Clock gates). The port
        buffers are gone. The row was 76.76 uW at commit 3b0f1a8 with 13.60 uW in the
        controller, against 21.24 uW by the flow's report_power.
-     - power at tt in CI ({CI}); power by block in Power.
+     - power at tt, 77.11 uW in the CI run at commit e44a090; power by block in Power.
    * - H6
      - The kickback bench held both top plates at one voltage and forced its decisions
        with the trim code, so the pair's drains hardly differed and its 1.7e-6 LSB could
@@ -503,15 +507,21 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
        against the 0.25 LSB stretch row. Less than 1e-4 LSB of it is left 0.5 ns before
        the next edge, so conversions are not affected. The stretch row is listed in
        signoff/pending (kickback).
-     - kickback at every corner in CI ({CI}).
+     - kickback at every corner, 0.95 to 2.03 LSB in the CI run at commit e44a090.
    * - H7
      - CI took 37.0 minutes and 185 CPU minutes, because the single 25-minute power run
        set the spec stage.
      - minor
-     - The power run uses device bypass at the same 0.5 ns step and reltol 1e-4, and
-       measures the same frame in 19.3 CPU minutes (Convergence studies, section Power
-       bench with device bypass).
-     - the whole CI timed on 8 cores ({CI}).
+     - Not met. The power run uses device bypass at the same 0.5 ns step and reltol
+       1e-4, and measures the same frame in 19.3 CPU minutes (Convergence studies,
+       section Power bench with device bypass). CI at commit e44a090 still took
+       40.4 minutes and 225 CPU minutes: its spec stage took 27.8 minutes, set by the
+       converter command (24.2 minutes at its slowest corner, of which the noise block
+       run's code and trip searches take about 3) and the power run (23.7 minutes beside
+       the other runs), and the four planted faults then took 10.7 minutes, the DAC
+       weight fault rerunning the sndr command at four corners. The 40 calibration samples
+       took 43.5 of the CPU minutes. Listed in signoff/pending (ci_wall_time).
+     - the whole CI timed on 8 cores (CI run at commit e44a090).
    * - H10
      - The noise block run held code 32 and decided 0.5 mV each way, so a mismatch draw
        whose offset at code 32 exceeded 0.5 mV decided both ways alike, its trip measure
@@ -520,8 +530,9 @@ Wescal plan, section Review of the drawn comparator), whose case H3 is G1.
      - The noise bench's clocked comparator searches its own code with the search pin
        high, as the controller does, then the input at which it flips, and every
        comparator in the deck takes that code with its inputs about that point.
-     - noise and noise_schematic at every corner, and the converter and sndr block runs,
-       in CI ({CI}). Outside CI, ``make noise-samples`` on 5 ss_hot mismatch samples gave
+     - noise and noise_schematic at ss_hot (98.3 and 113.4 uV), and the converter and
+       sndr block runs at every corner, in the CI run at commit e44a090. Outside CI,
+       ``make noise-samples`` on 5 ss_hot mismatch samples gave
        94.07 to 102.1 uV with every trip search inside its window (Comparator calibration
        and recovery, commit 94db781).
 
@@ -557,7 +568,8 @@ reading.
        state the macro will be in. The step's spread over corners, not C_out, sets the
        margin, which is 2 % of the window on the extraction and is named as a risk in
        Comparator layout.
-     - trim bench at every corner on the extracted comparator in CI ({CI}).
+     - trim bench at every corner on the extracted comparator, largest step 0.745 mV at
+       ff_cold in the CI run at commit e44a090.
    * - R2
      - The flow's port settings said that every output drives gates inside the macro,
        but data, data_valid and cal_done go to the sensor's logic, and with no port
@@ -566,7 +578,7 @@ reading.
      - The comment was wrong and is corrected. Each output is already timed with its
        output delay and 20 fF of load (flow/constraint.sdc), with positive slack at the
        slow and fast corners. The drive of these outputs goes into the datasheet.
-     - flow bench in CI ({CI}).
+     - flow bench in CI (CI run at commit e44a090).
    * - R3
      - The synthesis script said that the kit has no falling-edge flip-flop with a set,
        but dfbbn_1 is one.
@@ -574,7 +586,7 @@ reading.
      - The comment is corrected. A reset flip-flop between two inverters takes the same
        area as dfbbn_1 and keeps every register of one kind, so the mapping is kept. The
        reviewer's gate-level run matched the RTL.
-     - logic bench and reset test in CI ({CI}).
+     - logic bench and reset test in CI (CI run at commit e44a090).
 
 Found sound in that review: the search unit moves the trip by half a step in the
 intended direction at every corner (-0.419 to +0.009 mV at ss_hot at code 32), codes 31

@@ -15,7 +15,10 @@ Power by block with the routed controller
 The power row at commit 3b0f1a8 (``signoff sim signoff/wescal.toml power --corner tt
 -j 1``, reltol 1e-4, 0.5 ns maximum step, device bypass) is 76.76 uW: vdd 44.09 uW,
 controller 13.60 uW and vref 19.07 uW. The run took 19.4 minutes of wall time and
-19.3 CPU minutes on one thread, with other runs sharing the machine.
+19.3 CPU minutes on one thread, with other runs sharing the machine. In the CI run at
+commit e44a090, whose comparator is the redrawn one, the row is 77.11 uW, 0.35 uW more,
+which is near the comparator's own rise of about 0.5 uW (section Comparator power after
+the layout changes).
 benches/power_blocks.py ran on the same deck with the sense sources of the earlier runs,
 in 18.9 minutes, and splits it as follows.
 

@@ -37,7 +37,10 @@ arrays are then switched between vref and ground one bit per clock. One bootstra
 side drives the gates of all eleven sampling switches on that side. The comparator's
 first stage is a dynamic integrating preamplifier with a cascoded, source-degenerated
 PMOS input pair, whose tail and drains are grounded while it resets. The trim array loads
-its outputs with MOS gate capacitors, and a StrongARM latch and an SR latch follow. The
+its outputs with MOS gate capacitors, and a StrongARM latch and an SR latch follow. While
+the controller searches the trim code, its strong output holds the comparator's search
+pin high, which switches one trim unit (half a step) onto outp, so that the truncating
+search leaves a residual centred on zero. The
 comparator's last four ports (outp, outn, latchp, latchn) are left open in the analog top
 and let the benches hold the comparator itself. The top switches (sample) and the
 bottom-plate input switches (track) are
@@ -85,19 +88,20 @@ capacitance.
 
 | Figure (extracted, comparator configuration in the CI run named under Results) | Value |
 |---|---|
-| Size | 27,601 um² |
-| Devices matched by LVS | 283 devices, 16 ports |
-| Wiring capacitance | 1702 fF |
+| Size | 28,767 um² |
+| LVS | match, 141 device instances as netgen counts them, 17 ports |
+| Wiring capacitance | 1866 fF |
 
 ## Results
 
 The figures below are from the `signoff run` of signoff/wescal.toml and
-signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit 103b150,
+signoff/comparator.toml inside one run of `.ci/run` on a fresh clone at commit e44a090,
 copied from their spec/table.md. The comparator is simulated from its extracted layout in
-every bench but noise_schematic, and every other block from its schematic with estimated
-wire loads. The noise figures are estimates from .noise. Mismatch rows hold 20 samples at
-ss_hot and ff_cold. That run took 32.7 minutes on 8 cores, over the 30 minutes aimed for,
-and 177 CPU minutes.
+every bench but noise_schematic, the controller in the power bench from its routed
+netlist with each net's extracted capacitance, and every other block from its schematic
+with estimated wire loads. The noise figures are estimates from .noise. Mismatch rows hold
+20 samples at ss_hot and ff_cold. That run took 40.4 minutes on 8 cores and 225 CPU
+minutes, over the 30 minutes and 200 CPU minutes aimed for (signoff/pending, ci_wall_time).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -105,33 +109,41 @@ and 177 CPU minutes.
 | Conversion at every corner | at most 2 LSB | 0 LSB | every corner | transistors, comparator extracted | met |
 | Calibration time | at most 48 clocks | 41 clocks | every corner | transistors with logic | met |
 | Bias start-up | at most 1 us | 0.59 us | ss_hot | transistors | met |
-| Power at 1 MS/s | at most 80 uW | 77.2 uW | tt | transistors with synthesised logic, comparator extracted | met |
-| Recovery, 1.2 mV after 100 mV | at most 20 ns | 19.79 ns | ss_hot | extracted | met |
-| Untrimmed offset inside the trim range | at least 0 mV | 12.7 mV | ss_hot sample 9 | extracted | met |
-| Residual offset after calibration | within 1.5 mV | -0.73 mV | ff_cold sample 4 | extracted | met |
-| Trim reach from code 32 | at least 20 mV | 20.21 mV | ss_cold | extracted | met |
-| Trim step | at most 0.8 mV | 0.716 mV | ff_cold | extracted | met |
-| Comparator noise (estimate) | at most 250 uV | 97.8 uV | ss_hot | extracted | met |
-| Comparator noise (estimate) | at most 250 uV | 118 uV | ss_hot | schematic | met |
-| Kickback (stretch) | at most 0.25 LSB | 1.7e-6 LSB | ff_cold | extracted | met |
-| SNDR, near-Nyquist sine | at least 56 dB (59 dB stretch) | 61.63 dB | ss_cold | model, parameters from block runs | met |
+| Power at 1 MS/s | at most 80 uW | 77.11 uW | tt | transistors with the routed controller, comparator extracted | met |
+| Recovery, 1.2 mV after 100 mV, at the searched code | at most 20 ns | 17.75 ns | ss_hot | extracted | met |
+| Untrimmed offset inside the trim range | at least 0 mV | 8.91 mV | ss_hot sample 1 | extracted | met |
+| Residual offset after calibration | within 1.5 mV | -0.40 mV | ff_cold sample 7 | extracted | met |
+| Trim reach from code 32 | at least 20 mV | 21.04 mV | ss_cold | extracted | met |
+| Trim step | at most 0.8 mV | 0.745 mV | ff_cold | extracted | met |
+| Comparator noise (estimate) | at most 250 uV | 98.3 uV | ss_hot | extracted | met |
+| Comparator noise (estimate) | at most 250 uV | 113.4 uV | ss_hot | schematic | met |
+| Kickback (stretch) | at most 0.25 LSB | 2.03 LSB | ff_cold | extracted | missed |
+| SNDR, near-Nyquist sine | at least 56 dB (59 dB stretch) | 61.68 dB | ss_cold | model, parameters from block runs | met |
 | Model against transistors, six codes | at most 1 LSB | 0 LSB | every corner | model and transistors | met |
 | Logic bench failures, checks | 0, at least 1 | 0, 6003 | once | RTL and model | met |
 | Reset test unknown outputs, checked bits | 0, at least 1 | 0, 19344 | once | RTL in Icarus | met |
-| Flow violations, setup slack, hold slack | 0, at least 0 ns, at least 0 ns | 0, 1.33 ns, 0.094 ns | slow and fast | routed controller | met |
+| Flow violations, setup slack, hold slack | 0, at least 0 ns, at least 0 ns | 0, 1.88 ns, 0.050 ns | slow and fast | routed controller | met |
 | Comparator DRC, LVS, extraction and planted layout fault | clean, match, caught | | | drawn | met |
 
-The planted faults in the DAC's weights (sndr bench) and in the SAR's bit order (logic
-bench) are caught. The planted fault that halves a trim group in the schematic is not
-caught, because every bench simulates the extracted comparator, which the patch does not
-reach. It stays in the run as a listed miss. A second trim fault, which halves the most
-significant group in the schematic and the drawing alike, is aimed at the trim bench and
-has not been through a CI run yet. Outside CI, the transistor sine run (`make
-sine`) fits to 63.1 dB at tt and 62.2 dB at ss_cold, the comparator's untrimmed offset over 300 samples has a sigma
-of 3.72 mV at ss_hot and 4.00 mV at ff_cold, every sign-off bench but power held its rows
-at the four crossings, and a full-scale sine's mean power is 71.76 uW against 76.9 uW for the
-power row's code, both at the power bench's earlier 1 ns step (doc/ names the run of each). The open items, with their reasons, are listed
-in signoff/pending.
+The recovery row's figure comes at the code that the comparator's own search finds at
+each corner, with the residual printed beside it. Over the 40 calibration samples the
+residual lies from -0.40 to +0.30 mV, centred by the search unit. The kickback stretch
+row is missed with the plates 600 mV apart, where the conducting side of the input pair
+puts its gate charge onto its own plate, and it recovers to below 1e-4 LSB before the
+next edge (Design failures, section Comparator layout). The planted faults in the DAC's weights (sndr bench), in the SAR's bit order (logic bench)
+and in the most significant trim group, halved in the schematic and the drawing alike so
+that LVS still matches (trim bench), are caught, and so is the comparator's layout fault,
+by LVS. The older fault that halves a trim group in the schematic alone is not caught,
+because every bench simulates the extracted comparator, and it stays in the run as a
+listed miss. Outside CI, recovery on each of
+the 20 ss_hot calibration samples at its own code took 16.38 to 19.03 ns, and the noise
+bench on five ss_hot mismatch samples gave 94.07 to 102.1 uV (Comparator calibration and
+recovery, commit d3c654a and 94db781), the transistor sine run (`make sine`) fits to
+63.1 dB at tt and 62.2 dB at ss_cold, and the comparator's untrimmed offset over 300
+samples has a sigma of 3.72 mV at ss_hot and 4.00 mV at ff_cold, each on the comparator
+before the search unit (doc/ names the run of each). The crossings of
+crossings/crossings.toml have not been rerun on the redrawn comparator. The open items,
+with their reasons, are listed in signoff/pending.
 
 ## Set-up
 
@@ -155,6 +167,8 @@ the open list in signoff/pending, which CI prints.
 | `make model` | builds the real-number model (build/model/) and runs the sndr bench at tt: block runs, then the model's sine, printing SNDR, ENOB and SFDR |
 | `make power-blocks` | the power bench at tt, then its split by block from a copy of the deck with sense sources |
 | `make power-codes` | the power bench at tt for the eight codes of a full-scale sine's midpoint rule and for code 0, then the sine's mean and the worst code, outside CI |
+| `make recovery-samples` | the calibration and recovery benches on the 20 ss_hot mismatch samples, each recovery at its own searched code, and the table of delays and residuals in doc/calibration.rst, outside CI |
+| `make noise-samples` | the noise bench on five ss_hot mismatch samples, outside CI |
 | `make reset-test` | the controller alone in Icarus from an undefined start, counting output bits that are unknown at any clock edge |
 | `make logic-bench` | the controller's self-checking Verilator bench around the real-number model |
 | `make flow` | the synthesised controller through the stock OpenROAD flow (sky130hd) at the slow and fast corners, with its power at 16 MHz |
@@ -174,11 +188,11 @@ its tests are in tests/.
 | sndr | sndr, sndr_stretch | a command (measure/sndr.py): the block runs in benches/blocks/ and the noise bench's deck at the corner give the model's parameters, and the model converts 1024 samples of a 499 kHz sine at 99 % of full scale |
 | calibration | offset_in_range, residual_offset | per mismatch sample, offsets at trim codes 32, 0 and 63, the controller's calibration, then the offset at the code it found, as a single evaluation from rest (the row's figure), as the third of three continuous clocks and as the first evaluation after six idle clocks |
 | trim | trim_span, trim_step | offset at codes 0, 32 and 63 and across every major carry, each code applied from the operating point and each decision read as the clock falls |
-| recovery | recovery | 1.2 mV decisions right after 100 mV of the other sign, inputs loaded by the DAC |
-| noise, noise_schematic | noise, noise_schematic | .noise at two held points of the comparator itself (preamp mid-integration, latch integrating), each weighted by its own window from a transient, plus reset kT/C (an estimate) |
+| recovery | recovery | the controller's calibration through d_cosim finds the code and the residual at that code is searched, then 1.2 mV decisions right after 100 mV of the other sign at that code, inputs loaded by the DAC, the residual printed beside the delay |
+| noise, noise_schematic | noise, noise_schematic | the clocked comparator searches its own code with the search pin high, then the input at which it flips; .noise at two held points of the comparator at that code and input (preamp mid-integration, latch integrating), each weighted by its own window from a transient, plus reset kT/C (an estimate) |
 | offset | none | untrimmed offset and the flips at codes 0 and 63 by single evaluations, the comparator alone, for `make comparator_300` |
 | power | power | from the operating point with reset held, one frame at 1 MS/s after calibration with the controller as routed transistors, each net loaded with its extracted capacitance, on its own supply |
-| kickback | kickback (stretch) | differential top-plate disturbance per decision |
+| kickback | kickback (stretch) | at the searched code, the largest change of the held top-plate difference while a decision is made, with the plates 600 mV and 3 mV apart |
 | dac, sampler | none | DAC voltage at codes 0, 511, 512 and 1023, and the sampling switch's on-resistance and gate droop |
 | bootstrap | none | input pin dip and release order at the end of a sample, and every bootstrap device's largest terminal voltages, at full scale |
 | sag | none | lowest top plate while converting code 0, each trial bit set and cleared in turn, and the charge each off top switch conducts away over the frame in LSB |

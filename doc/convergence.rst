@@ -1042,3 +1042,73 @@ thread, CPU seconds being user time of the whole command.
      - 8.6257
      - 98.40
      - 170
+
+CI time
+-------
+
+The clean-clone run of ``.ci/run`` at commit e44a090 took 40.4 minutes on 8 cores and
+225 CPU minutes (user and system time of the whole run). The table gives each bench's
+minutes, summed over its runs from the timestamps of each run folder. Each run is one
+ngspice or tool process on one thread, but up to ten shared the eight cores, so these
+sums read about a tenth above CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - converter (transient and block runs)
+     - 4
+     - 93.8
+   * - calibration
+     - 40
+     - 43.5
+   * - power
+     - 1
+     - 23.7
+   * - sndr
+     - 4
+     - 22.6
+   * - trim
+     - 4
+     - 8.8
+   * - recovery
+     - 4
+     - 4.5
+   * - noise
+     - 1
+     - 3.2
+   * - kickback
+     - 4
+     - 3.2
+   * - noise_schematic
+     - 1
+     - 2.3
+   * - flow
+     - 1
+     - 1.6
+   * - logic_bench and reset_test
+     - 2
+     - 0.3
+   * - fault cdac_group_copied (sndr)
+     - 4
+     - 21.1
+   * - fault trim_msb_half (trim)
+     - 4
+     - 7.7
+   * - fault trim_msb_group_halved (trim)
+     - 4
+     - 6.8
+   * - fault sar_bit_order (logic_bench)
+     - 1
+     - 0.2
+   * - comparator configuration (DRC, LVS, extraction, recovery, layout fault)
+     - 
+     - 2.9
+
+The spec stage took 27.8 minutes and the faults 10.7 minutes after it. The converter
+command at tt spent 893 CPU s on the converter transient and 353 CPU s on its block runs,
+166 of them in the noise deck, whose code and trip searches run beside two held
+comparators that make each transient about six times slower (a 40 ns run took 7.1 s
+with them and 1.1 s without, on the deck that signoff wrote at tt).

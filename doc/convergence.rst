@@ -1104,8 +1104,8 @@ sums read about a tenth above CPU time.
      - 1
      - 0.2
    * - comparator configuration (DRC, LVS, extraction, recovery, layout fault)
-     - 
-     - 2.9
+     - 8
+     - 3.0
 
 The spec stage took 27.8 minutes and the faults 10.7 minutes after it. The converter
 command at tt spent 893 CPU s on the converter transient and 353 CPU s on its block runs,

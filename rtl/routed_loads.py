@@ -5,11 +5,48 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from net_loads import JUNCTION_FF_PER_DRIVE, SIGNALS, SUPPLIES, NetlistError, drive_strength, read_pin_orders  # noqa: E402
+SIGNALS = (
+    ["clk", "rst_n", "comp", "sample", "track", "enable", "strong"]
+    + [f"dacp{bit}" for bit in range(9, -1, -1)]
+    + [f"trim{bit}" for bit in range(5, -1, -1)]
+    + [f"data{bit}" for bit in range(9, -1, -1)]
+    + ["data_valid", "cal_done"]
+)
+SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
+
+# The kit's cell netlists carry no junction areas, so each net also gets the drain
+# junctions of its driver.
+JUNCTION_FF_PER_DRIVE = 1.0
 
 CAPACITANCE_UNITS = {"FF": 1.0, "PF": 1e3, "NF": 1e6, "UF": 1e9}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_pin_orders(path):
+    """Pin order of every .subckt in a SPICE library, continuation lines included."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    orders = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            orders[words[1]] = [word for word in words[2:] if "=" not in word]
+    if not orders:
+        raise NetlistError(f"{path} defines no subcircuit")
+    return orders
+
+
+def drive_strength(cell_type):
+    found = re.search(r"_(\d+)$", cell_type)
+    if not found:
+        raise NetlistError(f"{cell_type} has no drive strength in its name")
+    return max(int(found.group(1)), 1)
 
 
 def identifier(name):

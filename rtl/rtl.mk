@@ -33,5 +33,5 @@ $(RTL_ROUTED)/6_final.v: build/rtl/wescal_controller.json flow/route.sh flow/con
 		flow/constraint.sdc
 	flow/route.sh build/rtl/routed
 
-build/rtl/wescal_controller.spice: $(RTL_ROUTED)/6_final.v rtl/routed_loads.py rtl/net_loads.py
+build/rtl/wescal_controller.spice: $(RTL_ROUTED)/6_final.v rtl/routed_loads.py
 	python3 rtl/routed_loads.py $(RTL_ROUTED) $(RTL_CELLS) $@

@@ -102,6 +102,8 @@ netlist with each net's extracted capacitance, and every other block from its sc
 with estimated wire loads. The noise figures are estimates from .noise. Mismatch rows hold
 20 samples at ss_hot and ff_cold. That run took 40.4 minutes on 8 cores and 225 CPU
 minutes, over the 30 minutes and 200 CPU minutes aimed for (signoff/pending, ci_wall_time).
+A second clean-clone run at commit a871955, whose routed-loads script writes the same
+controller netlist, gave the same tables in 43.5 minutes and 234 CPU minutes.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
